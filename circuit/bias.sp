@@ -1,0 +1,51 @@
+* ============================================================================
+* bias.sp   constant-gm bias, start-up, vcm and vcasn
+* ============================================================================
+* I = 1 / (2 K R^2) with K = 4 devices' ratio, so every V_B made from it
+* follows 1/(K_N R). Each ibN sources 5 uA into a block's own diode.
+
+.subckt bias vcm vcasn ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd vss
+
+* constant-gm core
+XM1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM2 pb n1 rs  vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+*   4:1 ratio
+XRS rs vss vss sky130_fd_pr__res_high_po w=1 l=57
+*   19 kOhm sets 5 uA, same resistor type as the V_B resistor
+XM3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4 n1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* start-up
+XS1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*   weak pull-up, under 1 uA
+XS2 su n1  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3 pb su  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*   pulls pb down only while n1 is still low
+
+* common-mode reference
+XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.5 l=150
+XRB vcm vss vss sky130_fd_pr__res_high_po w=0.5 l=390
+*   about 100k over 260k, 5 uA, 1.3 V at 1.8 V
+
+* cascode gate
+XMV  vcasn pb  vdd   vdd sky130_fd_pr__pfet_01v8     w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XV1  vcasn vcasn vx  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XV2  vx    vx    vss vss sky130_fd_pr__nfet_01v8     w=2  l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58
+*   two gate-source drops near 1.45 V, tracking the cascode threshold
+
+* outputs
+XO0  ib0  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO1  ib1  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO2  ib2  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO3  ib3  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO4  ib4  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO5  ib5  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO6  ib6  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO7  ib7  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO8  ib8  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO9  ib9  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO10 ib10 pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO11 ib11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO12 ib12 pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+.ends bias

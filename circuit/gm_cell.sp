@@ -1,0 +1,51 @@
+* ============================================================================
+* gm_cell.sp   linearized bias-offset transconductor, 22 uS unit
+* ============================================================================
+* Iout = (I1 - I3) - (I2 - I4) = 2 K_N V_B Vin. The offset pair M2/M4 takes
+* the inputs lowered by V_B and carries the triode resistors M5/M6, whose gate
+* the follower M7 sets (A Method to Improve Linearity of a Variable Operating
+* Range Transconductor, section 3). outp is the non-inverting output: it sinks
+* less current when inp rises.
+
+.subckt gm_cell inp inn outp outn pg ns cmc vcasn ibias vdd vss
+
+* offset shifters
+XLSP inp sp pg ns vdd vss level_shifter
+XLSN inn sn pg ns vdd vss level_shifter
+
+* quad
+XM1 da inp vs  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 ps=7.58
+XM3 db inn vs  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 ps=7.58
+XM2 db sp  s2  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 ps=7.58
+XM4 da sn  s4  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 ps=7.58
+*   K_N = 55 uA/V2 each, so 2 K_N V_B = 22 uS at V_B = 0.2 V
+
+* offset-pair degeneration
+XM5 s2 vc vs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 s4 vc vs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   triode, about 1.6 kOhm for G''m(0) = 0
+XM7  vc vc vs  vss sky130_fd_pr__nfet_01v8 w=0.5 l=4  ad=0.15 as=0.15 pd=1.58  ps=1.58
+XM7P vc pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=9 ad=1.67 as=1.67 pd=12.08 ps=12.08
+*   beta = 1.25 uA / 16 uA, M7 kept small with its current
+
+* tail and cell bias
+XMB  ibias ibias  vss vss sky130_fd_pr__nfet_01v8 w=5    l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT  vs ibias  vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=4 ad=5.08 as=5.08 pd=35.58 ps=35.58
+*   17.5 uA from the 5 uA ibias, 0.2 V overdrive leaves margin under vs
+XMN2 pb ibias  vss vss sky130_fd_pr__nfet_01v8 w=5    l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPD pb pb  vdd vdd sky130_fd_pr__pfet_01v8 w=23   l=9 ad=6.67 as=6.67 pd=46.58 ps=46.58
+
+* cascodes
+XMCA outn vcasn da vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB outp vcasn db vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+*   low threshold keeps vcasn under 1.5 V with the quad drains near 0.8 V
+
+* loads
+XMLA outn pb  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=9 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMLB outp pb  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=9 ad=9.28 as=9.28 pd=64.58 ps=64.58
+*   7 uA fixed share, long for output resistance and 288 um2 for flicker
+XMKA outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMKB outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
+*   about 1.1 uA trimmed by the CMFB, small so its gate line stays fast
+
+.ends gm_cell

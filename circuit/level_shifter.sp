@@ -1,0 +1,22 @@
+* ============================================================================
+* level_shifter.sp   replica-biased offset shifter for one input
+* ============================================================================
+* out = in - V_B. The follower MC and the diode MD share one source, so their
+* threshold cancels and the shift is Vov(MC) - Vov(MD). Both currents come
+* from the replica loop in trim_dac through pg and ns.
+
+.subckt level_shifter in out pg ns vdd vss
+
+* follower and diode pair
+XMC vdd in  src vss sky130_fd_pr__nfet_01v8 w=3 l=6   ad=0.87 as=0.87 pd=6.58  ps=6.58
+*   narrow and long: 0.28 V overdrive at 4 uA sets most of V_B, 18 um2 for flicker
+XMD out out src vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+*   wide: near weak inversion, high gm keeps the output pole fast
+
+* currents
+XMP out pg  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+*   I_D, 2 to 6 uA over the trim range, set by the replica loop
+XMS src ns  vss vss sky130_fd_pr__nfet_01v8 w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+*   I_S = 8 uA, 8/5 of the trim_dac diode
+
+.ends level_shifter

@@ -1,0 +1,61 @@
+* ============================================================================
+* trim_dac.sp   6-bit V_B current DAC with the shifter replica
+* ============================================================================
+* V_B = (40 + code) I_u R_vb across XRVB. The replica loop forces the replica
+* shifter to copy it and hands its currents to every shifter through pg/ns.
+* half = 1 removes half a unit from the base, so a search rounds the code.
+
+.subckt trim_dac c0 c1 c2 c3 c4 c5 half ibias ns pg vdd vss
+
+* unit reference
+XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+*   5 uA in, 0.1 uA per um of width
+
+* base of 39.5 units
+XMBASE vbn ibias vss vss sky130_fd_pr__nfet_01v8 w=39.5 l=4 ad=11.46 as=11.46 pd=79.58 ps=79.58
+
+* half unit, on when half is low
+XHP halfb half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN halfb half vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSH vbn halfb dh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH dh  ibias    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* binary bits
+XS0 vbn c0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU0 d0  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XS1 vbn c1 d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1 d1  ibias vss vss sky130_fd_pr__nfet_01v8 w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XS2 vbn c2 d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2 d2  ibias vss vss sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XS3 vbn c3 d3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3 d3  ibias vss vss sky130_fd_pr__nfet_01v8 w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4 vbn c4 d4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU4 d4  ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XS5 vbn c5 d5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU5 d5  ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+*   switches sized to drop under 10 mV at their bit current
+
+* V_B resistor and its supply follower
+XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=85
+*   28 kOhm: V_B = 0.2 V at 71.5 units
+XMF  vdd vdd vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+*   holds vbp near 1.2 V so the replica pair sees the filter's levels
+
+* replica shifter, same devices as level_shifter
+XMCR vdd vbp src vss sky130_fd_pr__nfet_01v8 w=3 l=6   ad=0.87 as=0.87 pd=6.58  ps=6.58
+XMDR rep rep src vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPR rep pg  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMSR src ns  vss vss sky130_fd_pr__nfet_01v8 w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS ns  ns  vss vss sky130_fd_pr__nfet_01v8 w=5 l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* replica loop amplifier
+XA1 a1 rep ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2 pg vbn ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAT ta ns  vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP1 a1 a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 pg a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCC pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCC2 pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+*   1.6 pF dominant pole on pg, replica loop near 4 MHz
+
+.ends trim_dac
