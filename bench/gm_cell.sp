@@ -23,7 +23,7 @@ vc5 c5 0 {b5}
 
 * bias, DAC, cell and its CMFB
 xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
-xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg vdd 0 trim_dac
+xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac
 xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
 xcm outp outn cmc vcm ib3 vdd 0 cmfb
 * the CMFB was sized for two cells, a second one holds the same load
@@ -41,28 +41,28 @@ bin in 0 v=v(icm)-v(id)/2
 rip ip inp 1k
 rin in inn 1k
 
-* outputs held at the common mode to read the current
-vop outp 0 {vcm_in}
-von outn 0 {vcm_in}
+* outputs held to read the current
+vod od 0 0
+bop opf 0 v=v(icm)+v(od)/2
+bon onf 0 v=v(icm)-v(od)/2
+vop outp opf 0
+von outn onf 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-op
-print v(xbias.pb) v(xbias.n1) v(xbias.su) v(xbias.rs) v(ib0) v(ns) v(ib2)
-print v(ib3) v(cmc) @m.xcm.xmcd.msky130_fd_pr__pfet_01v8[id] @m.xcm.xmn.msky130_fd_pr__nfet_01v8[id] @m.xcm.xmt.msky130_fd_pr__pfet_01v8[id]
-print v(xcm.avg) v(xcm.fr) v(xcm.fp) v(xcm.ya) v(xcm.yb) v(xcm.tp) v(xcm.pt)
-print v(vcm) v(vcasn) v(xcell.vs) v(xcell.da) v(xcell.sp) v(xcell.vc) v(cmc) v(pg) v(ns) v(xdac.vbp) v(xdac.vbn) v(xdac.rep)
-print @m.xcell.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcell.xm2.msky130_fd_pr__nfet_01v8[id]
-let vb = v(xdac.vbp)-v(xdac.vbn)
-let vshift = v(inp)-v(xcell.sp)
-print vb vshift
-dc vid -0.2 0.2 0.005
+dc vid -0.2 0.2 0.0025
 let iout = i(vop) - i(von)
 wrdata gm_dc.txt iout
 let gm = deriv(iout)
-let gm0 = gm[40]
-print gm0
+let gm_us = 1e6*gm[80]
+print gm_us
+alter vid dc=0
+dc vod -0.05 0.05 0.005
+let iloss = i(vop) - i(von)
+let gout = deriv(iloss)
+let loss_pct = 100*abs(gout[10])/(dc1.gm_us*1e-6)
+print loss_pct
 .endc
 .end

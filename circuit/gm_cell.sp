@@ -21,9 +21,11 @@ XM4 da sn  s4  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 p
 *   K_N = 55 uA/V2 each, so 2 K_N V_B = 22 uS at V_B = 0.2 V
 
 * offset-pair degeneration
-XM5 s2 vc vs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6 s4 vc vs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-*   triode, about 1.6 kOhm for G''m(0) = 0
+XM5 s2 vc vs vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6 s4 vc vs vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+*   triode, near 3 kOhm. Width taken from the cell bench, where it
+*   gave the flattest Gm; the square-law solver, blind to moderate
+*   inversion of the offset pair, asks for far less resistance.
 XM7  vc vc vs  vss sky130_fd_pr__nfet_01v8 w=0.5 l=4  ad=0.15 as=0.15 pd=1.58  ps=1.58
 XM7P vc pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=9 ad=1.67 as=1.67 pd=12.08 ps=12.08
 *   beta = 1.25 uA / 16 uA, M7 kept small with its current

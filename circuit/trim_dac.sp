@@ -4,8 +4,9 @@
 * V_B = (40 + code) I_u R_vb across XRVB. The replica loop forces the replica
 * shifter to copy it and hands its currents to every shifter through pg/ns.
 * half = 1 removes half a unit from the base, so a search rounds the code.
+* The loop closes outside, pgo to pg, so a testbench can open it.
 
-.subckt trim_dac c0 c1 c2 c3 c4 c5 half ibias ns pg vdd vss
+.subckt trim_dac c0 c1 c2 c3 c4 c5 half ibias ns pgo pg vdd vss
 
 * unit reference
 XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -50,12 +51,12 @@ XMNS ns  ns  vss vss sky130_fd_pr__nfet_01v8 w=5 l=2   ad=1.45 as=1.45 pd=10.58 
 
 * replica loop amplifier
 XA1 a1 rep ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA2 pg vbn ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2 pgo vbn ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAT ta ns  vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP1 a1 a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 pg a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCC pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCC2 pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-*   1.6 pF dominant pole on pg, replica loop near 4 MHz
+XP2 pgo a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCC pgo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCC2 pgo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+*   1.6 pF dominant pole, replica loop near 4 MHz
 
 .ends trim_dac

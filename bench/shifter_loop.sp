@@ -1,0 +1,58 @@
+shifter_loop testbench: replica loop gain of the slave trim DAC
+* ============================================================================
+* shifter_loop.sp   replica loop gain by double injection at pg
+* ============================================================================
+* The four filter cells hang on pg and ns as in the biquad, inputs at the
+* common mode and outputs held, so the loop sees its real load.
+
+.param code=32
+.param b0={vdd*(floor(code/1)-2*floor(code/2))}
+.param b1={vdd*(floor(code/2)-2*floor(code/4))}
+.param b2={vdd*(floor(code/4)-2*floor(code/8))}
+.param b3={vdd*(floor(code/8)-2*floor(code/16))}
+.param b4={vdd*(floor(code/16)-2*floor(code/32))}
+.param b5={vdd*(floor(code/32)-2*floor(code/64))}
+
+* supply, code, bias
+vsup vdd 0 {vdd}
+vc0 c0 0 {b0}
+vc1 c1 0 {b1}
+vc2 c2 0 {b2}
+vc3 c3 0 {b3}
+vc4 c4 0 {b4}
+vc5 c5 0 {b5}
+xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pgo pg vdd 0 trim_dac
+
+* the four cells of the biquad
+vin in 0 1.3
+vout out 0 1.3
+xg1  in in out out pg ns cmc vcasn ib2 vdd 0 gm_cell
+xg2  in in out out pg ns cmc vcasn ib3 vdd 0 gm_cell
+xg3a in in out out pg ns cmc vcasn ib4 vdd 0 gm_cell
+xg3b in in out out pg ns cmc vcasn ib5 vdd 0 gm_cell
+xcm  out out cmc vcm ib6 vdd 0 cmfb
+
+* injection between the amplifier output and the shifter gates
+vz pg pgo dc 0 ac 0
+iz 0 pg dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+print v(pg) v(xdac.rep) v(xdac.vbn) v(xdac.vbp)
+alter vz acmag=1
+alter iz acmag=0
+ac dec 20 1k 1g
+let tv = -v(pgo)/v(pg)
+alter vz acmag=0
+alter iz acmag=1
+ac dec 20 1k 1g
+let ti = i(vz)/(1 - i(vz))
+let tvv = ac1.tv
+let loopgain = (tvv*ti - 1)/(tvv + ti + 2)
+wrdata loop.txt loopgain
+.endc
+.end

@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trimmed.py   calibrate, then AC, DC and noise at the code
+# ============================================================================
+"""Trimmed filter testbench.
+
+Runs the whole circuit through its calibration, reads the code that the
+search selects, then simulates the filter path at that code: .ac for the
+cutoff, a DC sweep of one cell for its Gm deviation and .noise for the output
+noise. The noise is an estimate from .noise with the clock stopped, because
+ngspice has no periodic noise analysis.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.figures import cutoff_3db, gm_deviation, integrated_noise  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+
+CODE_BITS = 6
+CALIBRATION_END = 25e-6
+RESET_RELEASE = 2e-6
+
+BIT_PARAMETERS = "\n".join(
+    f".param b{bit}={{vdd*(floor(code/{2**bit})-2*floor(code/{2**(bit + 1)}))}}"
+    for bit in range(CODE_BITS))
+BIT_SOURCES = "\n".join(f"vc{bit} c{bit} 0 {{b{bit}}}" for bit in range(CODE_BITS))
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def header(title):
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n")
+
+
+def calibration_deck():
+    return header("trimmed: calibration") + f"""
+.include {ROOT}/circuit/biquad.sp
+.include {ROOT}/circuit/claritytune.sp
+.model cal_search_cosim d_cosim simulation="{ROOT}/build/cosim/cal_search.so"
+
+* supply, clock, reset and reference through source impedances
+vsup sup 0 pwl(0 0 {RESET_RELEASE} {{vdd}})
+rsup sup vdd 1
+csup vdd 0 1n
+vclk clks 0 pulse(0 {{vdd}} 1u 1n 1n 124n 250n)
+rclk clks clk 50
+vrst rsts 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {{vdd}})
+rrst rsts rst_n 100
+vrefp refps 0 1.35
+vrefn refns 0 1.25
+rrefp refps refp 1k
+rrefn refns refn 1k
+crefp refp 0 10p
+crefn refn 0 10p
+
+* inputs held at the common mode
+vin sig 0 1.3
+rinp sig inp 1k
+rinn sig inn 1k
+
+xdut inp inn outp outn clk rst_n refp refn done c0 c1 c2 c3 c4 c5 vdd 0 claritytune
+cadcp outp 0 0.5p
+cadcn outn 0 0.5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+tran 5n {CALIBRATION_END} 0 10n
+wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+.endc
+.end
+"""
+
+
+def filter_deck(code, name, analysis):
+    return header(f"trimmed: filter {name} at code {code}") + f"""
+.include {ROOT}/circuit/biquad.sp
+.param code={code}
+{BIT_PARAMETERS}
+
+vsup vdd 0 {{vdd}}
+{BIT_SOURCES}
+xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac
+xbq inp inn outp outn pg ns vcasn vcm ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 biquad
+
+* differential drive through the source resistance
+vcm_in sig 0 1.3
+vdm dm 0 dc 0 ac 1
+edp sp sig dm 0 0.5
+edn sn sig dm 0 -0.5
+rinp sp inp 1k
+rinn sn inn 1k
+cadcp outp 0 0.5p
+cadcn outn 0 0.5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{analysis}
+.endc
+.end
+"""
+
+
+AC_ANALYSIS = """ac dec 50 1k 20meg
+wrdata ac.txt v(outp) v(outn) v(inp) v(inn)"""
+
+NOISE_ANALYSIS = """noise v(outp,outn) vdm dec 50 1k 1meg
+setplot noise1
+wrdata noise.txt onoise_spectrum"""
+
+
+def cell_deck(code):
+    return header(f"trimmed: cell DC at code {code}") + f"""
+.param code={code}
+{BIT_PARAMETERS}
+
+vsup vdd 0 {{vdd}}
+{BIT_SOURCES}
+xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac
+xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
+xcm outp outn cmc vcm ib3 vdd 0 cmfb
+xtwin inp2 inn2 outp2 outn2 pg ns cmc vcasn ib4 vdd 0 gm_cell
+vtwin inp2 0 1.3
+vtwinn inn2 0 1.3
+vtwop outp2 0 1.3
+vtwon outn2 0 1.3
+
+vid id 0 0
+bip ip 0 v=1.3+v(id)/2
+bin in 0 v=1.3-v(id)/2
+rip ip inp 1k
+rin in inn 1k
+vop outp 0 1.3
+von outn 0 1.3
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+dc vid -0.2 0.2 0.0025
+let iout = i(vop) - i(von)
+wrdata cell_dc.txt iout
+.endc
+.end
+"""
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+def run(directory, name, deck):
+    path = directory / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory,
+                            capture_output=True, text=True)
+    (directory / f"{name}.log").write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or "Error" in result.stdout
+    if failed:
+        raise RuntimeError(f"ngspice failed on {name}, see {directory}/{name}.log")
+
+
+def selected_code(table, at_time):
+    time = table.scale
+    if table.column("v(done)")[-1] < 0.9:
+        raise RuntimeError("calibration did not finish: done never rose")
+    index = int(abs(time - at_time).argmin())
+    code = 0
+    for bit in range(CODE_BITS):
+        if table.column(f"v(c{bit})")[index] > 0.9:
+            code += 2 ** bit
+    return code
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    run(directory, "calibration", calibration_deck())
+    table = read_wrdata(directory / "calibration.txt")
+    code = selected_code(table, CALIBRATION_END - 0.2e-6)
+    print(f"code = {code}")
+
+    run(directory, "ac", filter_deck(code, "ac", AC_ANALYSIS))
+    ac = read_wrdata(directory / "ac.txt")
+    response = ((ac.column("v(outp)") - ac.column("v(outn)"))
+                / (ac.column("v(inp)") - ac.column("v(inn)")))
+    print(f"f3db_mhz = {cutoff_3db(ac.scale, response) / 1e6:.5g}")
+
+    run(directory, "cell", cell_deck(code))
+    cell = read_wrdata(directory / "cell_dc.txt")
+    deviation, _ = gm_deviation(cell.scale, cell.column("iout"), 0.15)
+    print(f"gm_dev_pct = {deviation:.4g}")
+
+    run(directory, "noise", filter_deck(code, "noise", NOISE_ANALYSIS))
+    noise = read_wrdata(directory / "noise.txt")
+    density = noise.column("onoise_spectrum")
+    print(f"noise_uvrms = {integrated_noise(noise.scale, density, 1e3, 1e6) * 1e6:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must stop the bench
+        print(f"trimmed: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,27 @@
+# ============================================================================
+# __init__.py   measurements on ngspice wrdata tables
+# ============================================================================
+
+from measure.wrdata import MeasureError, Table, read_wrdata
+from measure.figures import (
+    cutoff_3db,
+    gm_deviation,
+    integrated_noise,
+    phase_margin,
+    settling_time,
+    tone_analysis,
+    tone_gain_db,
+)
+
+__all__ = [
+    "MeasureError",
+    "Table",
+    "read_wrdata",
+    "cutoff_3db",
+    "gm_deviation",
+    "integrated_noise",
+    "phase_margin",
+    "settling_time",
+    "tone_analysis",
+    "tone_gain_db",
+]
