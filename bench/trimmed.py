@@ -70,6 +70,7 @@ cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -104,6 +105,7 @@ cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -147,6 +149,7 @@ vop outp 0 1.3
 von outn 0 1.3
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
