@@ -4,6 +4,7 @@ whole testbench: power-up, calibration, then a 100 kHz tone
 * ============================================================================
 
 .include $ROOT/circuit/biquad.sp
+.include $ROOT/circuit/calibration.sp
 .include $ROOT/circuit/claritytune.sp
 .model cal_search_cosim d_cosim simulation="$ROOT/build/cosim/cal_search.so"
 
@@ -45,7 +46,7 @@ cadcn outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(outp) v(outn) v(inp) v(inn) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup) v(xdut.intp) v(xdut.intn) v(xdut.cmp) v(xdut.strobe)
+save v(outp) v(outn) v(inp) v(inn) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup) v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe)
 tran 5n 50u 0 10n
 meas tran tdone when v(done)=0.9 rise=1
 let cal_time_us = (tdone - 2e-6)*1e6
@@ -63,6 +64,6 @@ meas tran b5 find v(c5) at=49u
 let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9) + 32*(b5 gt 0.9)
 print code
 wrdata tone.txt v(outp) v(outn) v(inp) v(inn)
-wrdata cal.txt v(xdut.intp) v(xdut.intn) v(xdut.cmp) v(xdut.strobe) v(done)
+wrdata cal.txt v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe) v(done)
 .endc
 .end

@@ -5,58 +5,21 @@
 .subckt claritytune inp inn outp outn clk rst_n refp refn done
 + code0 code1 code2 code3 code4 code5 vdd vss
 
-* ----------------------------------------------------------------------------
-* Bias
-* ----------------------------------------------------------------------------
+* bias
 XBIAS vcm vcasn ib_dac ns ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2
 + ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd vss bias
 
-* ----------------------------------------------------------------------------
-* Filter
-* ----------------------------------------------------------------------------
+* filter
 XDAC code0 code1 code2 code3 code4 code5 vss ib_dac ns pg pg vdd vss trim_dac
 XCORE inp inn outp outn pg ns vcasn vcm ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2
 + vdd vss biquad
 
-* ----------------------------------------------------------------------------
-* Master transconductor
-* ----------------------------------------------------------------------------
-* Its DAC carries half = 1 during the search, half a unit under the filter's.
-XSWG ibm_g_on   ibm_g   power_down vdd vss bias_switch
-XSWC ibm_c_on   ibm_c   power_down vdd vss bias_switch
-XSWD ibm_dac_on ibm_dac power_down vdd vss bias_switch
-XSWN nsm_on     nsm     power_down vdd vss bias_switch
-XMDAC code0 code1 code2 code3 code4 code5 half ibm_dac nsm pgm pgm vdd vss trim_dac
+* calibration
+XCAL clk rst_n refp refn done code0 code1 code2 code3 code4 code5
++ vcasn vcm ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd vss calibration
 
-* The master's offset is chopped: inputs and outputs reverse together, so
-* its signal keeps its sign at the summing nodes.
-XCHI refp refn gmip gmin chop vdd vss chopper
-XGM  gmip gmin mop mon pgm nsm cmcm vcasn ibm_g vdd vss gm_cell
-XCMM mop mon cmcm vcm ibm_c vdd vss cmfb
-XCHO mon mop sump sumn chop vdd vss chopper
-
-* ----------------------------------------------------------------------------
-* Reference, integrator and comparator
-* ----------------------------------------------------------------------------
-XSC  refp refn sump sumn phi1 phi1b phi2 phi2b vdd vss sc_reference
-XINT sump sumn intp intn ch_reset chop power_down ib_int vcm vdd vss integrator
-XCMP intn intp strobe cmp cmpb vdd vss strongarm
-
-* ----------------------------------------------------------------------------
-* Clocking and search
-* ----------------------------------------------------------------------------
-XPH  clk sc_enable phi1 phi1b phi2 phi2b vdd vss phase_gen
-XLOG clk rst_n cmp code0 code1 code2 code3 code4 code5 done
-+ ch_reset chop strobe sc_enable power_down half vdd vss cal_logic
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-CWSP sump vss 30f
-CWSN sumn vss 30f
-CWIP intp vss 20f
-CWIN intn vss 20f
-CWPG pg   vss 50f
-CWNS ns   vss 50f
+* estimated wire loads
+CWPG pg vss 50f
+CWNS ns vss 50f
 
 .ends claritytune

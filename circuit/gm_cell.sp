@@ -27,7 +27,7 @@ XM6 s4 vc vs vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.
 *   gave the flattest Gm; the square-law solver, blind to moderate
 *   inversion of the offset pair, asks for far less resistance.
 XM7  vc vc vs  vss sky130_fd_pr__nfet_01v8 w=0.5 l=4  ad=0.15 as=0.15 pd=1.58  ps=1.58
-XM7P vc pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.75 l=9 ad=1.67 as=1.67 pd=12.08 ps=12.08
+XM7P vc pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=9 ad=0.73 as=0.73 pd=5.58 ps=5.58
 *   beta = 1.25 uA / 16 uA, M7 kept small with its current
 
 * tail and cell bias
@@ -35,7 +35,7 @@ XMB  ibias ibias  vss vss sky130_fd_pr__nfet_01v8 w=5    l=4 ad=1.45 as=1.45 pd=
 XMT  vs ibias  vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=4 ad=5.08 as=5.08 pd=35.58 ps=35.58
 *   17.5 uA from the 5 uA ibias, 0.2 V overdrive leaves margin under vs
 XMN2 pb ibias  vss vss sky130_fd_pr__nfet_01v8 w=5    l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPD pb pb  vdd vdd sky130_fd_pr__pfet_01v8 w=23   l=9 ad=6.67 as=6.67 pd=46.58 ps=46.58
+XMPD pb pb  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascodes
 XMCA outn vcasn da vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,9 +43,10 @@ XMCB outp vcasn db vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 *   low threshold keeps vcasn under 1.5 V with the quad drains near 0.8 V
 
 * loads
-XMLA outn pb  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=9 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMLB outp pb  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=9 ad=9.28 as=9.28 pd=64.58 ps=64.58
-*   7 uA fixed share, long for output resistance and 288 um2 for flicker
+XMLA outn pb  vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMLB outp pb  vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+*   7 uA fixed share at about 0.3 V overdrive, narrow so its thermal
+*   noise stays low, long for output resistance
 XMKA outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMKB outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
 *   about 1.1 uA trimmed by the CMFB, small so its gate line stays fast

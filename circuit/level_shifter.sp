@@ -16,7 +16,8 @@ XMD out out src vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 p
 * currents
 XMP out pg  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 *   I_D, 2 to 6 uA over the trim range, set by the replica loop
-XMS src ns  vss vss sky130_fd_pr__nfet_01v8 w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-*   I_S = 8 uA, 8/5 of the trim_dac diode
+XMS src ns  vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+*   I_S = 8 uA, 8/5 of the trim_dac diode. Its noise reaches out through
+*   1/gm of MC, so it runs at 0.25 V overdrive with 28 um2 of gate.
 
 .ends level_shifter

@@ -46,13 +46,13 @@ XMF  vdd vdd vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMCR vdd vbp src vss sky130_fd_pr__nfet_01v8 w=3 l=6   ad=0.87 as=0.87 pd=6.58  ps=6.58
 XMDR rep rep src vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPR rep pg  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMSR src ns  vss vss sky130_fd_pr__nfet_01v8 w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNS ns  ns  vss vss sky130_fd_pr__nfet_01v8 w=5 l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSR src ns  vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNS ns  ns  vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08 ps=8.08
 
 * replica loop amplifier
 XA1 a1 rep ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA2 pgo vbn ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XAT ta ns  vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XAT ta ns  vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08 ps=8.08
 XP1 a1 a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 pgo a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCC pgo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -1,0 +1,88 @@
+.. ===========================================================================
+.. design_notes.rst   design failures met, with cause and fix
+.. ===========================================================================
+
+==========================
+Claritytune Design Notes
+==========================
+
+1. Scope
+========
+
+Each note records a failure met while the first cut was brought up at the
+typical corner, with its cause and the fix. Figures are schematic figures at
+tt (1.8 V, 27 C) from the run that each note names.
+
+2. Failures and fixes
+=====================
+
+2.1 Blocks drew no bias current
+-------------------------------
+
+The first operating point of the unit-cell testbench (``gm_cell``) showed
+every tail and mirror off. Each block's input diode had been drawn on an
+inner net instead of its ``ibias`` port, so the bias block drove open pins.
+The diode is now drawn on the port itself in every block.
+
+2.2 CMFB tail out of saturation
+-------------------------------
+
+In the same run the CMFB tail sat 0.14 V under the supply. The node
+followers put the error amplifier's inputs near 0.55 V, and the kit's
+``pfet_01v8`` needs about 1.1 V of gate drive at these currents, so the pair's
+source rose almost to the rail. The pair is now ``pfet_01v8_lvt``, which
+leaves about 0.55 V across the tail.
+
+2.3 Bias current and cascode gate off target
+---------------------------------------------
+
+The constant-gm bias first gave 3.8 uA instead of 5 uA, and the cascode gate
+stood at 1.65 V. The bias resistor was shortened from 66 um to 57 um, and the
+low-threshold device of the cascode stack was widened from 1 um to 4 um,
+which brought ``vcasn`` to 1.51 V with the quad drains at 0.80 V.
+
+2.4 Linearizing resistor
+------------------------
+
+The square-law solver (``make sizing``) fits theta = 0.012 /V for the quad at
+L = 8 to 9 um and asks for about 270 Ohm. On transistors the flattest Gm came
+from a much larger triode resistance: over a +/-150 mV sweep at code 32 the
+deviation was 1.12% with M5/M6 at 2/1, 0.50% at 5/1, 0.80% at 8/1 and 1.27%
+at 30/1 (``gm_cell`` runs). The offset pair works near moderate inversion,
+which the solver's model leaves out. The cell uses 5/1.
+
+2.5 Comparator decided on its own last state
+---------------------------------------------
+
+The first StrongARM drove its SR latch straight from the latch nodes. The
+latch's load then depended on the previous decision, and a 10 mV input gave
+the same answer for either sign (``strongarm`` bench). Inverters now buffer
+the latch nodes into a NOR SR latch.
+
+2.6 Cs delivers more than Cs Vref per cycle
+-------------------------------------------
+
+The master's current keeps the integrator's output ramping, so the summing
+node is still about 1.6 mV off virtual ground when phi2 ends and every Cs
+packet carries about 3% too much charge (``integrator_cal``:
+packet_error_pct = 2.95, threshold_pct = 3.36). The calibration therefore
+sets Gm high, and the first trimmed run gave 1.055 MHz at code 46. The C1
+and C2 unit was raised from 0.75 pF to 0.79 pF, which gives 1.000 MHz at the
+same code (``trimmed`` at tt). Because the error follows the OTA's
+bandwidth, the spread of this term over the corners is still open.
+
+2.7 Offset of the chopped integrator at the strobe
+--------------------------------------------------
+
+Chopping cancels the OTA offset in the integrated charge, but at the strobe
+the summing node still sits at the offset, and that appears at the output. A
+planted 5 mV offset moves the threshold by 0.33% of Gm (``integrator_cal``).
+The input pair is 20/1 to keep the real offset near 1 mV.
+
+3. Open items
+=============
+
+The first cut misses the noise row (215 uVrms against 200 uVrms, ``trimmed``
+at tt). The shifters' small devices are the first suspects. The corners,
+mismatch, the crossings run, the model, the layout and three of the four
+planted faults are not built yet and stand in the pending list.
