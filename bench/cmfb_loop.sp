@@ -31,10 +31,10 @@ rn1n n1 n1n 1k
 xg2  n1p  n1n  outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
 xg3b outp outn outn outp pg ns cmc vcasn ib3 vdd 0 gm_cell
 xcm  outp outn cmo vcm ib4 vdd 0 cmfb
-xc2p1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-xc2p2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-xc2n1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-xc2n2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+xc2p1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+xc2p2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+xc2n1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+xc2n2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 cwp outp 0 20f

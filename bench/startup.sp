@@ -3,7 +3,9 @@ startup testbench: bias start-up on a slow and a fast supply ramp
 * startup.sp   constant-gm bias start-up from both supply ramps
 * ============================================================================
 * Each bias output feeds a block-like NMOS diode. The figure is the time
-* from the end of the ramp until the output current stays within 2%.
+* from the end of the ramp until the core current, read across the bias
+* resistor, stays within 2%. A branch current read through a 0 V source
+* drifts with the solver's step at -40 C while every node voltage holds.
 
 .param tslow=10u
 .param tfast=0.1u
@@ -20,10 +22,8 @@ xbs vcms vcasns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 vdds 0 bias
 xbf vcmf vcasnf f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 vddf 0 bias
 
 * block-like loads
-vms s0 s0m 0
-vmf f0 f0m 0
-xls0 s0m s0m 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlf0 f0m f0m 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xls0 s0 s0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlf0 f0 f0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xls1 s1 s1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xlf1 f1 f1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xls2 s2 s2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -54,8 +54,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 5n 20u uic
-let islow = i(vms)
-let ifast = i(vmf)
+let islow = v(xbs.rs)
+let ifast = v(xbf.rs)
 wrdata startup.txt islow ifast
 .endc
 .end

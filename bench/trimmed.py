@@ -4,8 +4,8 @@
 # ============================================================================
 """Trimmed filter testbench.
 
-Runs the calibration half of the top level from power-up, reads the code
-that the search selects, then simulates the filter path at that code: .ac for the
+Runs the whole circuit from power-up through its calibration, reads the
+code that the search selects, then simulates the filter path at that code: .ac for the
 cutoff, a DC sweep of one cell for its Gm deviation and .noise for the output
 noise. The noise is an estimate from .noise with the clock stopped, because
 ngspice has no periodic noise analysis.
@@ -41,7 +41,9 @@ def header(title):
 
 def calibration_deck():
     return header("trimmed: calibration") + f"""
+.include {ROOT}/circuit/biquad.sp
 .include {ROOT}/circuit/calibration.sp
+.include {ROOT}/circuit/claritytune.sp
 .model cal_search_cosim d_cosim simulation="{ROOT}/build/cosim/cal_search.so"
 
 * supply, clock, reset and reference through source impedances
@@ -59,13 +61,13 @@ rrefn refns refn 1k
 crefp refp 0 10p
 crefn refn 0 10p
 
-* bias and the calibration half of the top level; the filter core plays no
-* part in the search and is left out to shorten the run
-xbias vcm vcasn ib_dac ns ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2
-+ ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd 0 bias
-xdac c0 c1 c2 c3 c4 c5 0 ib_dac ns pg pg vdd 0 trim_dac
-xcal clk rst_n refp refn done c0 c1 c2 c3 c4 c5
-+ vcasn vcm ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd 0 calibration
+* inputs held at the common mode, the ADC as the load
+vin sig 0 1.3
+rinp sig inp 1k
+rinn sig inn 1k
+xdut inp inn outp outn clk rst_n refp refn done c0 c1 c2 c3 c4 c5 vdd 0 claritytune
+cadcp outp 0 0.5p
+cadcn outn 0 0.5p
 
 .control
 set num_threads=1

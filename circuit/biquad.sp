@@ -16,29 +16,29 @@ XG3B outp outn outn outp pg ns cmc2 vcasn ib_g3b vdd vss gm_cell
 XCM1 n1p  n1n  cmc1 vcm ib_c1 vdd vss cmfb
 XCM2 outp outn cmc2 vcm ib_c2 vdd vss cmfb
 
-* The unit is 5% over 0.75 pF to absorb the calibration's high Gm at tt,
+* The unit is 7% over 0.75 pF to absorb the calibration's high Gm at tt,
 * where Cs delivers more than Cs Vref per cycle.
 
-* C1, 6 units of 0.79 pF per side
-XC1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1p5 n1p vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1p6 n1p vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1n5 n1n vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC1n6 n1n vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+* C1, 6 units of 0.80 pF per side
+XC1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1p5 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1p6 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1n5 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC1n6 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
 *   with 0.2 pF of G2 gates and 0.1 pF of drains and wire, 5.1 pF
 
-* C2, 2 units of 0.79 pF per side
-XC2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC2p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC2n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
-XC2n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=19.93 l=19.93
+* C2, 2 units of 0.80 pF per side
+XC2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC2p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC2n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+XC2n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
 *   with 0.4 pF of G3 gates, 0.1 pF of wire and the 0.5 pF ADC, 2.6 pF
 
 * estimated wire loads

@@ -67,9 +67,11 @@ node is still about 1.6 mV off virtual ground when phi2 ends and every Cs
 packet carries about 3% too much charge (``integrator_cal``:
 packet_error_pct = 2.95, threshold_pct = 3.36). The calibration therefore
 sets Gm high, and the first trimmed run gave 1.055 MHz at code 46. The C1
-and C2 unit was raised from 0.75 pF to 0.79 pF, which gives 1.000 MHz at the
-same code (``trimmed`` at tt). Because the error follows the OTA's
-bandwidth, the spread of this term over the corners is still open.
+and C2 unit was raised from 0.75 pF to 0.79 pF, which gave 1.000 MHz at the
+same code. After the noise changes of 2.8 the search selects code 45 and the
+cutoff was 1.013 MHz, so the unit is now 0.80 pF (1.002 MHz at code 45, the
+trimmed filter deck at tt). Because the error follows the OTA's bandwidth,
+the spread of this term over the corners is still open.
 
 2.7 Offset of the chopped integrator at the strobe
 --------------------------------------------------
@@ -79,10 +81,33 @@ the summing node still sits at the offset, and that appears at the output. A
 planted 5 mV offset moves the threshold by 0.33% of Gm (``integrator_cal``).
 The input pair is 20/1 to keep the real offset near 1 mV.
 
+2.8 Output noise over the limit
+-------------------------------
+
+The first trimmed run gave 215 uVrms at tt. A per-device breakdown of the
+``.noise`` run at code 46 put 37% of the power in the level shifters, most of
+it from the shifter's current sink, whose noise reaches the offset pair
+through 1/gm of the follower. The sink moved from 8/2 to 6/4.7 (0.25 V
+overdrive, 28 um2), and the fixed PMOS loads from 32/9 to 14/9, which raises
+their overdrive to 0.3 V and lowers their thermal noise while keeping 0.2 V of
+margin to the output. The estimate fell to 185 uVrms at code 46 and the node
+loss of one cell rose from 1.06% to 1.15% of Gm (``gm_cell``).
+
+2.9 Start-up figure read through a branch current
+-------------------------------------------------
+
+The start-up bench first read the bias through a 0 V source in series with
+one output's diode load. At ss and -40 C that current kept drifting by 2%
+over 17 us while every node voltage, the diode's included, held to five
+digits, so the drift came from the solver's step and not from the circuit.
+The bench now reads the core current across the bias resistor, which settles
+in 0.93 us at ss_cold. The start-up pull-down of su was also made stronger
+(8/0.5), so the start-up device is firmly off once the core runs.
+
 3. Open items
 =============
 
-The first cut misses the noise row (215 uVrms against 200 uVrms, ``trimmed``
-at tt). The shifters' small devices are the first suspects. The corners,
-mismatch, the crossings run, the model, the layout and three of the four
-planted faults are not built yet and stand in the pending list.
+The cutoff after trim misses its limit at ss_cold and ff_hot and in two of
+ten mismatch samples. The corners, the crossings run, the model, the layout
+and three of the four planted faults are not built yet. Each stands in the
+pending list with its figure.

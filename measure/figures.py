@@ -19,6 +19,19 @@ def _check_scale(scale, what):
     return scale
 
 
+def _transient(time, signal, what):
+    """Drop repeated time points, which ngspice writes at breakpoints closer
+    than the printed digits resolve, keeping the last value of each."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size:
+        raise MeasureError(f"{what}: time and signal differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{what}: time runs backwards")
+    keep = np.append(np.diff(time) > 0, True)
+    return _check_scale(time[keep], what), signal[keep]
+
+
 def _interpolate_crossing(x0, x1, y0, y1, level):
     return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
 
@@ -71,8 +84,7 @@ def phase_margin(frequency, loop_gain):
 # ----------------------------------------------------------------------------
 
 def _coherent_spectrum(time, signal, frequency, start, points_per_period):
-    time = _check_scale(time, "tone")
-    signal = np.asarray(signal, dtype=float)
+    time, signal = _transient(time, signal, "tone")
     if frequency <= 0:
         raise MeasureError("tone: frequency must be positive")
 
@@ -168,8 +180,7 @@ def integrated_noise(frequency, density, low=1e3, high=1e6):
 # ----------------------------------------------------------------------------
 
 def settling_time(time, signal, start, tolerance, final=None):
-    time = _check_scale(time, "settle")
-    signal = np.asarray(signal, dtype=float)
+    time, signal = _transient(time, signal, "settle")
     final = signal[-1] if final is None else final
     band = tolerance * abs(final)
     if band <= 0:

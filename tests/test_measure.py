@@ -160,6 +160,21 @@ def test_tone_gain_of_halved_output():
     assert tone_gain_db(time, signal, 0.5 * signal, 1e5) == pytest.approx(6.0206, abs=0.01)
 
 
+def test_tone_drops_repeated_time_points():
+    time, signal = nonuniform_tone(0.1, -70.0, -60.0)
+    repeated = np.insert(time, [500, 900], time[[500, 900]])
+    values = np.insert(signal, [500, 900], signal[[500, 900]])
+    result = tone_analysis(repeated, values, 1e5, start=2e-5)
+    assert result["hd3_dbc"] == pytest.approx(-60.0, abs=0.3)
+
+
+def test_tone_rejects_time_running_backwards():
+    time, signal = nonuniform_tone(0.1, -70.0, -60.0)
+    time[700], time[701] = time[701], time[700]
+    with pytest.raises(MeasureError, match="backwards"):
+        tone_analysis(time, signal, 1e5)
+
+
 def test_tone_needs_a_whole_period():
     time, signal = nonuniform_tone(0.1, -70.0, -60.0, periods=2)
     with pytest.raises(MeasureError, match="no whole period"):
