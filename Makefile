@@ -29,7 +29,7 @@ signoff: cosim
 # ----------------------------------------------------------------------------
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
-	$(SIGNOFF) sim $(CONFIG) trimmed --corner tt
+	$(SIGNOFF) sim $(CONFIG) trimmed --corner tt --samples 0
 
 gm-cell:
 	$(SIGNOFF) sim $(CONFIG) gm_cell --corner tt
@@ -40,7 +40,7 @@ offset-run:
 	git ls-files -z | xargs -0 -I{} cp --parents {} build/offset
 	cd build/offset && patch -s -p1 < ../../tests/cases/comparator_offset.patch
 	$(MAKE) -C build/offset cosim ROOT=$(CURDIR)/build/offset
-	cd build/offset && $(SIGNOFF) sim $(CONFIG) trimmed --corner tt
+	cd build/offset && $(SIGNOFF) sim $(CONFIG) trimmed --corner tt --samples 0
 
 clean:
 	rm -rf build

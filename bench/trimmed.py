@@ -31,12 +31,28 @@ BIT_PARAMETERS = "\n".join(
     for bit in range(CODE_BITS))
 BIT_SOURCES = "\n".join(f"vc{bit} c{bit} 0 {{b{bit}}}" for bit in range(CODE_BITS))
 
+CONTROL_START = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7"""
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 def header(title):
     return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n")
+
+
+def coded_bias(code):
+    return f""".param code={code}
+{BIT_PARAMETERS}
+
+vsup vdd 0 {{vdd}}
+{BIT_SOURCES}
+xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac"""
 
 
 def calibration_deck():
@@ -69,11 +85,7 @@ xdut inp inn outp outn clk rst_n refp refn done c0 c1 c2 c3 c4 c5 vdd 0 clarityt
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+{CONTROL_START}
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 tran 5n {CALIBRATION_END} 0 10n
 wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
@@ -85,13 +97,7 @@ wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 def filter_deck(code, name, analysis):
     return header(f"trimmed: filter {name} at code {code}") + f"""
 .include {ROOT}/circuit/biquad.sp
-.param code={code}
-{BIT_PARAMETERS}
-
-vsup vdd 0 {{vdd}}
-{BIT_SOURCES}
-xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
-xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac
+{coded_bias(code)}
 xbq inp inn outp outn pg ns vcasn vcm ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 biquad
 
 * differential drive through the source resistance
@@ -104,11 +110,7 @@ rinn sn inn 1k
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+{CONTROL_START}
 {analysis}
 .endc
 .end
@@ -125,13 +127,7 @@ wrdata noise.txt onoise_spectrum"""
 
 def cell_deck(code):
     return header(f"trimmed: cell DC at code {code}") + f"""
-.param code={code}
-{BIT_PARAMETERS}
-
-vsup vdd 0 {{vdd}}
-{BIT_SOURCES}
-xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
-xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac
+{coded_bias(code)}
 xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
 xcm outp outn cmc vcm ib3 vdd 0 cmfb
 xtwin inp2 inn2 outp2 outn2 pg ns cmc vcasn ib4 vdd 0 gm_cell
@@ -148,11 +144,7 @@ rin in inn 1k
 vop outp 0 1.3
 von outn 0 1.3
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+{CONTROL_START}
 dc vid -0.2 0.2 0.0025
 let iout = i(vop) - i(von)
 wrdata cell_dc.txt iout

@@ -13,8 +13,8 @@ The plan was reviewed before any circuit was drawn, by reading the
 specification, the locked limits and the plan and working concrete cases
 through them at the worst corner. Each finding below came with a failing case.
 A second review of the plan later added three more cases, which are listed in
-section 3. Every figure quoted here names the run that made it and is a
-schematic figure at the typical corner unless it says otherwise.
+section 3. Figures quoted here are schematic figures from the ``signoff run``
+of commit 7020b23 unless they name another run.
 
 2. First review
 ===============
@@ -55,22 +55,22 @@ fix that the plan took and the test or run that covers each.
      - risks cutoff
      - NMOS cascodes, long PMOS loads, CMFB sensing through source
        followers, and the remaining loss taken up in C1 and C2.
-     - ``make gm-cell`` prints the loss of one cell, 1.06% of Gm at code
-       32. Closed over the corners later.
+     - ``make gm-cell`` prints the loss of one cell, 1.15% of Gm at code
+       32 (``gm_cell`` at tt). Closed over the corners later.
    * - 4
      - A temperature-flat V_B over a 2:1 span does not cover K_N and the MIM
        spread, and the search truncates.
      - breaks cutoff at crossings
      - V_B follows 1/(K_N R) through a constant-gm bias, the span is 2.6:1,
        and the master runs half a unit low during the search.
-     - ``trimmed`` prints the code (46 at tt). The crossings run is not
-       built yet and is listed as pending.
+     - ``trimmed`` prints the code (44 at tt, 31 at ss_cold, 41 at
+       ff_hot). The crossings run is not built yet and is listed as pending.
    * - 5
      - The noise budget left out flicker noise.
      - breaks noise
      - Large gate areas in the quad, shifters and loads.
-     - The noise row runs from ``trimmed`` and is unmet at 215 uVrms
-       (listed as pending).
+     - The noise row runs from ``trimmed``: 190.6 uVrms at 27 C and
+       180.4 uVrms at 85 C after the changes in the design notes.
    * - 6
      - The search started at reset release while the bias was still
        settling.
@@ -78,14 +78,14 @@ fix that the plan took and the test or run that covers each.
      - The search waits 16 cycles, done rises at cycle 88, and the bias
        must start within 3 us.
      - ``whole`` releases reset at the end of the supply ramp and measures
-       22.0 us to done. The bias_startup row (1.4 us).
+       22.0 us to done. The bias_startup row (0.93 us at ss_cold).
    * - 7
      - After done the master kept integrating and railed.
      - minor
      - done holds Ch in reset and powers down the master, the integrator
        and the comparator.
      - ``whole`` reads the held code at 49 us and the supply current after
-       done (265 uA against 409 uA during calibration).
+       done (265 uA against 408 uA during calibration).
    * - 8
      - The model's HD3 is judged near the numerical floor of ngspice.
      - risks model_agreement
@@ -140,4 +140,6 @@ listed in the following table.
 
 ``make offset-run`` copies the project, places a 6 mV source in series with
 one input device of the StrongARM (the 3-sigma budget) and runs ``trimmed``
-at tt. Its result is recorded in the design notes.
+at tt. The search still selected code 44 and the cutoff stayed at
+0.993 MHz, the same code and cutoff as without the offset (``make
+offset-run`` on the working tree of commit 7020b23).

@@ -38,15 +38,42 @@ calibration blocks down, and the filter runs unclocked.
 
 ## 1. Results
 
-The rows of the specification, with the figure of the run that made each, are
-listed in the following table. Every figure is from schematic netlists with
-junction areas and estimated wire loads, at tt (1.8 V, 27 C) unless it says
-otherwise. None is from an extracted layout or the model yet, because neither
-exists. The whole table comes from one `signoff run signoff/claritytune.toml`
-(section 3); a row marked pending is listed in `signoff/pending` with its
+The rows of the specification are listed in the following table. Every
+analog figure is from schematic netlists with junction areas and estimated
+wire loads. None is from an extracted layout or the model yet, because
+neither exists. A row marked pending stands in `signoff/pending` with its
 reason.
 
-RESULTS_TABLE
+The figures below come from `make check` on a clean clone at commit 7020b23,
+whose `signoff run` ended `SIGNOFF OPEN`. Corner figures are the worst of tt,
+ss_cold (ss, 1.7 V, -40 C, high passives) and ff_hot (ff, 1.9 V, 85 C, low
+passives).
+
+| Row | Limit | tt | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| cutoff after trim | 0.95 to 1.05 MHz | 0.993 MHz (code 44) | 0.904 MHz at ff_hot, 0.930 MHz at ss_cold | schematic | pending, met at tt only |
+| cutoff after trim, 10 mismatch samples | 0.95 to 1.05 MHz | 0.935 to 1.054 MHz | | schematic | pending, 2 samples outside |
+| Gm deviation over +/-150 mV | at most 10% | 1.27% | 8.22% at ss_cold | schematic | met |
+| HD3, 100 kHz at 200 mVpp | at most -40 dBc | -72.5 dBc | -60.4 dBc at ss_cold | schematic | met |
+| output noise, 1 kHz to 1 MHz | at most 200 uVrms | 190.6 uVrms at 27 C | 180.4 uVrms at 85 C | schematic, .noise estimate | met |
+| output noise, stretch | at most 150 uVrms | 190.6 uVrms | | schematic, .noise estimate | missed (stretch) |
+| supply current | at most 650 uA | 408.4 uA (calibration window) | | schematic | met |
+| calibration time | at most 25 us | 22.0 us | 22.0 us | schematic with the Verilator model | met |
+| whole circuit passes the tone (tt) | -1 to 1 dB | -0.19 dB | | schematic with the Verilator model | met |
+| whole circuit passes the tone | -1 to 1 dB | -0.19 dB | -0.01 to -0.19 dB | schematic with the Verilator model | met |
+| CMFB phase margin | at least 45 deg | 92.8 deg | 92.8 deg | schematic | met |
+| shifter replica loop phase margin | at least 45 deg | 80.6 deg | 78.6 deg at ff_hot | schematic | met |
+| integrator loop phase margin | at least 45 deg | 92.2 deg | 81.1 deg at ff_hot | schematic | met |
+| bias start-up | at most 3 us | 0.90 us | 0.93 us at ss_cold | schematic | met |
+| model HD3 against transistors | at most 3 dB | | | model | pending, not built |
+| search bench failures | 0 | 0 | | RTL in Verilator | met |
+| unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
+| setup and hold slack, routed search | at least 0 ns | 194.4 ns, 0.208 ns | slow and fast, 5% derate | OpenROAD, sky130_fd_sc_hd | met |
+| route and antenna violations | 0 | 0 | | OpenROAD | met |
+| threshold shift for a 5 mV OTA offset (project row) | at most 0.5% | 0.33% | | schematic | met |
+
+The selected code was 44 at tt, 31 at ss_cold and 41 at ff_hot, inside the
+range of 2 to 61 that the trim must keep.
 
 ## 2. Using the IP
 
@@ -90,7 +117,11 @@ decks. The benches are listed in the following table.
 The output noise is an estimate from `.noise` on the filter path with the
 clock stopped, because ngspice has no periodic noise analysis.
 
-RUN_TIME
+One `signoff sim signoff/claritytune.toml whole --corner tt` took 12 min 36 s
+of CPU time on one thread (12 min 40 s of wall time, with three other ngspice
+runs on the machine). The whole `signoff run` in `make check` took 31 minutes
+on 8 cores, most of it in the 18 calibration transients of `whole` and
+`trimmed`.
 
 ## 4. Repository
 
