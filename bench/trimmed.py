@@ -2,14 +2,8 @@
 # ============================================================================
 # trimmed.py   calibrate, then AC, DC and noise at the code
 # ============================================================================
-"""Trimmed filter testbench.
-
-Runs the whole circuit from power-up through its calibration, reads the
-code that the search selects, then simulates the filter path at that code: .ac for the
-cutoff, a DC sweep of one cell for its Gm deviation and .noise for the output
-noise. The noise is an estimate from .noise with the clock stopped, because
-ngspice has no periodic noise analysis.
-"""
+"""The noise figure is an estimate from .noise on the filter path with the
+clock stopped, because ngspice has no periodic noise analysis."""
 
 import os
 import subprocess

@@ -9,18 +9,19 @@ Claritytune Design Review Findings
 1. Review
 =========
 
-The plan was reviewed before any circuit was drawn, by reading the
-specification, the locked limits and the plan and working concrete cases
-through them at the worst corner. Each finding below came with a failing case.
-A second review of the plan later added three more cases, which are listed in
-section 3. Figures quoted here are schematic figures from the ``signoff run``
-of commit 7020b23 unless they name another run.
+The Claritytune Architecture was reviewed before any circuit was drawn, by
+reading it with the specification and the locked limits and working concrete
+cases through them at the worst corner. Each finding below came with a
+failing case. A second review of the architecture later added three more
+cases, which are listed in section 3. Figures quoted here are schematic
+figures from the ``signoff run`` of commit 7020b23 unless they name another
+run.
 
 2. First review
 ===============
 
 The findings of the first review are listed in the following table, with the
-fix that the plan took and the test or run that covers each.
+fix that the architecture took and the test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +96,8 @@ fix that the plan took and the test or run that covers each.
 3. Second review
 ================
 
-The cases of the second review, which were found by reading the plan, are
-listed in the following table.
+The cases of the second review, which were found by reading the
+architecture, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
