@@ -121,8 +121,7 @@ One `signoff sim signoff/claritytune.toml whole --corner tt` took 12 min 36 s
 of CPU time on one thread (12 min 40 s of wall time, with three other ngspice
 runs on the machine). The whole `signoff run` in `make check` took 31 minutes
 on 8 cores (42 minutes in a second clean-clone run), most of it in the 18
-calibration transients of `whole` and
-`trimmed`.
+calibration transients of `whole` and `trimmed`.
 
 ## 4. Repository
 
