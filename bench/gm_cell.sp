@@ -5,21 +5,10 @@ gm_cell testbench: Gm, its deviation and the node loss at one code
 
 .param code=32
 .param vcm_in=1.3
-.param b0={vdd*(floor(code/1)-2*floor(code/2))}
-.param b1={vdd*(floor(code/2)-2*floor(code/4))}
-.param b2={vdd*(floor(code/4)-2*floor(code/8))}
-.param b3={vdd*(floor(code/8)-2*floor(code/16))}
-.param b4={vdd*(floor(code/16)-2*floor(code/32))}
-.param b5={vdd*(floor(code/32)-2*floor(code/64))}
 
 * supply and code
 vsup vdd 0 {vdd}
-vc0 c0 0 {b0}
-vc1 c1 0 {b1}
-vc2 c2 0 {b2}
-vc3 c3 0 {b3}
-vc4 c4 0 {b4}
-vc5 c5 0 {b5}
+.include $ROOT/bench/code_bits.sp
 
 * bias, DAC, cell and its CMFB
 xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias

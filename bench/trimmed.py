@@ -20,11 +20,6 @@ CODE_BITS = 6
 CALIBRATION_END = 25e-6
 RESET_RELEASE = 2e-6
 
-BIT_PARAMETERS = "\n".join(
-    f".param b{bit}={{vdd*(floor(code/{2**bit})-2*floor(code/{2**(bit + 1)}))}}"
-    for bit in range(CODE_BITS))
-BIT_SOURCES = "\n".join(f"vc{bit} c{bit} 0 {{b{bit}}}" for bit in range(CODE_BITS))
-
 CONTROL_START = """.control
 set num_threads=1
 set wr_singlescale
@@ -41,10 +36,8 @@ def header(title):
 
 def coded_bias(code):
     return f""".param code={code}
-{BIT_PARAMETERS}
-
 vsup vdd 0 {{vdd}}
-{BIT_SOURCES}
+.include {ROOT}/bench/code_bits.sp
 xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac"""
 

@@ -100,6 +100,19 @@ module cal_search_tb;
                            cycle, target_tenths, name, actual, wanted));
     endfunction
 
+    function automatic void expect_controls(logic sc_enable_wanted, logic power_down_wanted,
+                                            logic half_wanted, logic ch_reset_wanted,
+                                            logic chop_wanted, logic strobe_wanted,
+                                            logic done_wanted);
+        expect_bit("sc_enable",  sc_enable,  sc_enable_wanted);
+        expect_bit("power_down", power_down, power_down_wanted);
+        expect_bit("half",       half,       half_wanted);
+        expect_bit("ch_reset",   ch_reset,   ch_reset_wanted);
+        expect_bit("chop",       chop,       chop_wanted);
+        expect_bit("strobe",     strobe,     strobe_wanted);
+        expect_bit("done",       done,       done_wanted);
+    endfunction
+
     function automatic void expect_code(logic [5:0] wanted);
         checks++;
         if (code !== wanted)
@@ -127,46 +140,22 @@ module cal_search_tb;
         int bit_index;
 
         if (cycle < 0) begin
-            expect_bit("sc_enable",  sc_enable,  1'b0);
-            expect_bit("power_down", power_down, 1'b0);
-            expect_bit("half",       half,       1'b1);
-            expect_bit("ch_reset",   ch_reset,   1'b1);
-            expect_bit("chop",       chop,       1'b0);
-            expect_bit("strobe",     strobe,     1'b0);
-            expect_bit("done",       done,       1'b0);
+            expect_controls(1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
             expect_code(6'b100000);
         end else if (cycle < SETTLE_CYCLES) begin
-            expect_bit("sc_enable",  sc_enable,  1'b1);
-            expect_bit("power_down", power_down, 1'b0);
-            expect_bit("half",       half,       1'b1);
-            expect_bit("ch_reset",   ch_reset,   1'b1);
-            expect_bit("chop",       chop,       1'b0);
-            expect_bit("strobe",     strobe,     1'b0);
-            expect_bit("done",       done,       1'b0);
+            expect_controls(1'b1, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
             expect_code(6'b100000);
         end else if (cycle < DONE_CYCLE) begin
             step      = (cycle - SETTLE_CYCLES) % BIT_CYCLES;
             bit_index = 5 - (cycle - SETTLE_CYCLES) / BIT_CYCLES;
-            expect_bit("sc_enable",  sc_enable,  1'b1);
-            expect_bit("power_down", power_down, 1'b0);
-            expect_bit("half",       half,       1'b1);
-            expect_bit("ch_reset",   ch_reset,   step < 3);
-            expect_bit("chop",       chop,       step >= 7);
-            expect_bit("strobe",     strobe,     step == BIT_CYCLES - 1);
-            expect_bit("done",       done,       1'b0);
+            expect_controls(1'b1, 1'b0, 1'b1, step < 3, step >= 7, step == BIT_CYCLES - 1, 1'b0);
             expect_code(expected_code);
             checks++;
             if (!code[bit_index] || (code & ((6'd1 << bit_index) - 6'd1)) != 6'd0)
                 fail($sformatf("cycle %0d: code %b is not a trial of bit %0d",
                                cycle, code, bit_index));
         end else begin
-            expect_bit("sc_enable",  sc_enable,  1'b0);
-            expect_bit("power_down", power_down, 1'b1);
-            expect_bit("half",       half,       1'b0);
-            expect_bit("ch_reset",   ch_reset,   1'b1);
-            expect_bit("chop",       chop,       1'b0);
-            expect_bit("strobe",     strobe,     1'b0);
-            expect_bit("done",       done,       1'b1);
+            expect_controls(1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
             expect_code(expected_code);
         end
 
