@@ -104,6 +104,17 @@ The bench now reads the core current across the bias resistor, which settles
 in 0.93 us at ss_cold. The start-up pull-down of su was also made stronger
 (8/0.5), so the start-up device is firmly off once the core runs.
 
+2.10 Testbench faults
+---------------------
+
+Two testbench faults stopped runs without any fault in the circuit. In the
+``whole`` deck a ``>`` inside a ``let`` line of the control block is taken by
+ngspice as an output redirect, so the code was decoded with ``gt``. The HD3
+measurement then stopped on a transient whose printed time points repeated,
+because breakpoints closer than the printed digits round to one time. The
+tone and settling measurements now drop repeated time points, keep the last
+value, and still fail on time that runs backwards (``tests/test_measure.py``).
+
 3. Open items
 =============
 
