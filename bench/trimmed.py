@@ -44,9 +44,7 @@ xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac"""
 
 def calibration_deck():
     return header("trimmed: calibration") + f"""
-.include {ROOT}/circuit/biquad.sp
 .include {ROOT}/circuit/calibration.sp
-.include {ROOT}/circuit/claritytune.sp
 .model cal_search_cosim d_cosim simulation="{ROOT}/build/cosim/cal_search.so"
 
 * supply, clock, reset and reference through source impedances
@@ -64,17 +62,19 @@ rrefn refns refn 1k
 crefp refp 0 10p
 crefn refn 0 10p
 
-* inputs held at the common mode, the ADC as the load
-vin sig 0 1.3
-rinp sig inp 1k
-rinn sig inn 1k
-xdut inp inn outp outn clk rst_n refp refn done c0 c1 c2 c3 c4 c5 vdd 0 claritytune
-cadcp outp 0 0.5p
-cadcn outn 0 0.5p
+* calibration path of the top level alone, the filter's bias lines on one diode
+xbias vcm vcasn filter_lines filter_lines filter_lines filter_lines
++ filter_lines filter_lines filter_lines filter_lines
++ ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd 0 bias
+xcal clk rst_n refp refn done c0 c1 c2 c3 c4 c5
++ vcasn vcm ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd 0 calibration
+xlines filter_lines filter_lines 0 0 sky130_fd_pr__nfet_01v8 w=40 l=4
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 {CONTROL_START}
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 tran 5n {CALIBRATION_END} 0 10n
+rusage trantime tranpoints
 wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 .endc
 .end

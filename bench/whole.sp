@@ -48,6 +48,7 @@ set wr_vecnames
 option numdgt=7
 save v(outp) v(outn) v(inp) v(inn) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup) v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe)
 tran 5n 50u 0 10n
+rusage trantime tranpoints
 meas tran tdone when v(done)=0.9 rise=1
 let cal_time_us = (tdone - 2e-6)*1e6
 print cal_time_us

@@ -23,16 +23,12 @@ xphase1_split phase1_n vss vss vdd vdd phase1_p sky130_fd_sc_hd__inv_2
 xphase1_drive_b phase1_p vss vss vdd vdd phi1b sky130_fd_sc_hd__inv_8
 
 * The gap is timed from phi1b, the later of the pair, so phase 2 starts only
-* once both devices of every phase 1 switch are off.
-xphase1_delay1 phi1b           vss vss vdd vdd phase1_delayed1 sky130_fd_sc_hd__dlygate4sd3_1
-xphase1_delay2 phase1_delayed1 vss vss vdd vdd phase1_delayed2 sky130_fd_sc_hd__dlygate4sd3_1
-xphase1_delay3 phase1_delayed2 vss vss vdd vdd phase1_delayed3 sky130_fd_sc_hd__dlygate4sd3_1
-xphase1_delay4 phase1_delayed3 vss vss vdd vdd phase1_delayed4 sky130_fd_sc_hd__dlygate4sd3_1
-xphase1_delay5 phase1_delayed4 vss vss vdd vdd phase1_delayed5 sky130_fd_sc_hd__dlygate4sd3_1
-xphase1_delay6 phase1_delayed5 vss vss vdd vdd phase1_delayed6 sky130_fd_sc_hd__dlygate4sd3_1
-xphase1_delay7 phase1_delayed6 vss vss vdd vdd phase1_delayed7 sky130_fd_sc_hd__dlygate4sd3_1
-xphase1_delay8 phase1_delayed7 vss vss vdd vdd phase1_delayed8 sky130_fd_sc_hd__dlygate4sd3_1
-xphase1_delay9 phase1_delayed8 vss vss vdd vdd phase1_off      sky130_fd_sc_hd__dlygate4sd3_1
+* once both devices of every phase 1 switch are off. Two clkdlybuf4s50 give
+* 0.84 ns at ff_hot and 1.49 ns at ss_cold with few edges per clock. The
+* kit's dlygate4sd3 is unusable here, because its pfet_01v8_hvt at L = 0.5 um
+* stops the ss model with Pclm < 0.
+xphase1_delay1 phi1b          vss vss vdd vdd phase1_delayed sky130_fd_sc_hd__clkdlybuf4s50_1
+xphase1_delay2 phase1_delayed vss vss vdd vdd phase1_off     sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * ----------------------------------------------------------------------------
 * Phase 2
@@ -43,14 +39,7 @@ xphase2_drive phase2_n vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_4
 xphase2_split phase2_n vss vss vdd vdd phase2_p sky130_fd_sc_hd__inv_2
 xphase2_drive_b phase2_p vss vss vdd vdd phi2b sky130_fd_sc_hd__inv_8
 
-xphase2_delay1 phi2b           vss vss vdd vdd phase2_delayed1 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_delay2 phase2_delayed1 vss vss vdd vdd phase2_delayed2 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_delay3 phase2_delayed2 vss vss vdd vdd phase2_delayed3 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_delay4 phase2_delayed3 vss vss vdd vdd phase2_delayed4 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_delay5 phase2_delayed4 vss vss vdd vdd phase2_delayed5 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_delay6 phase2_delayed5 vss vss vdd vdd phase2_delayed6 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_delay7 phase2_delayed6 vss vss vdd vdd phase2_delayed7 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_delay8 phase2_delayed7 vss vss vdd vdd phase2_delayed8 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_delay9 phase2_delayed8 vss vss vdd vdd phase2_off      sky130_fd_sc_hd__dlygate4sd3_1
+xphase2_delay1 phi2b          vss vss vdd vdd phase2_delayed sky130_fd_sc_hd__clkdlybuf4s50_1
+xphase2_delay2 phase2_delayed vss vss vdd vdd phase2_off     sky130_fd_sc_hd__clkdlybuf4s50_1
 
 .ends phase_gen
