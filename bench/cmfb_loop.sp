@@ -7,11 +7,15 @@ cmfb_loop testbench: output common-mode loop gain of the n2 node
 
 .param code=32
 
-* supply, code, bias
+* supply, code, reference pins, bias
 vsup vdd 0 {vdd}
 .include $ROOT/bench/code_bits.sp
-xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
-xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac
+vrefp refps 0 1.35
+vrefn refns 0 1.25
+rrefp refps refp 1k
+rrefn refns refn 1k
+xbias refp refn vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vcm vdd 0 trim_dac
 
 * the n2 node: G2 driven from n1, G3b across the node
 vn1 n1 0 1.3
@@ -20,10 +24,14 @@ rn1n n1 n1n 1k
 xg2  n1p  n1n  outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
 xg3b outp outn outn outp pg ns cmc vcasn ib3 vdd 0 gm_cell
 xcm  outp outn cmo vcm ib4 vdd 0 cmfb
-xc2p1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-xc2p2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-xc2n1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-xc2n2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
+xc2p1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2p2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2p3 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2p4 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2n1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2n2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2n3 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2n4 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 cwp outp 0 20f

@@ -9,20 +9,23 @@ integrator, SC reference and master stand-in through one calibration bit
 .param vcm_ref  = 1.3
 .param vref     = 0.1
 .param gm_error = 0
+.param gap      = 1.5n
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* Rising clock edges fall at first + n period. The logic outputs follow an
-* edge by 1 ns. Reset is held for lead cycles before the bit starts.
+* Rising clock edges fall at first + n period. The logic outputs and phi1
+* follow an edge by 1 ns. Reset is held for lead cycles before the bit starts.
 .param release  = {first + (lead+3)*period + 1n}
 .param chop_on  = {first + (lead+7)*period + 1n}
 .param strobe   = {first + (lead+11)*period + 1n}
-.param sampled  = {first + (lead+10)*period + 128.5n}
-.param dumped   = {first + (lead+11)*period + 3n}
+.param cycle    = {first + (lead+10)*period}
+.param sampled  = {cycle + period/2 + 1n - gap/2}
+.param dumped   = {cycle + period + 1n - gap/2}
 .param stop     = {strobe + 10n}
 .csparam release = {release}
 .csparam strobe  = {strobe}
+.csparam cycle   = {cycle}
 .csparam sampled = {sampled}
 .csparam dumped  = {dumped}
 .csparam stop    = {stop}
@@ -30,14 +33,31 @@ integrator, SC reference and master stand-in through one calibration bit
 * ----------------------------------------------------------------------------
 * Master stand-in
 * ----------------------------------------------------------------------------
-* Balance is fclk Cs vref/2 per side, with Cs from the PDK's own MIM values,
-* so gm_error is the error of the master's Gm against fclk Cs.
-.param cs_side  = {14*sw_cap_mim_ca*(13.99 + sw_cap_mim_dw*1e6)**2}
-.param i_master = {cs_side*vref/2/period*(1 + gm_error)}
+* The master takes the pins, so it sees their average while Cs samples them.
+* Its Gm is fclk Cs (1 + gm_error), with Cs from the PDK's own MIM values.
+* The legs give it the output conductance of a unit cell, 1.6% of Gm (the
+* worst corner of the gm_cell bench).
+* Cs is 11 MIM units and a MOS share of about 1.34 pF. Each run measures the
+* MOS share at its last point, so the packet is judged against the Cs built.
+.param cs_mim      = {11*sw_cap_mim_ca*(13.99 + sw_cap_mim_dw*1e6)**2}
+.param cs_side     = {cs_mim + 1.34p}
+.param g_master    = {cs_side/period/2*(1 + gm_error)}
+.param i_master    = {g_master*vref}
+.param master_loss = 0.016
+.param r_master    = {period/(master_loss*cs_side)}
+.csparam cs_side  = {cs_side}
+.csparam cs_mim   = {cs_mim}
+.csparam i_master = {i_master}
+.csparam r_master = {r_master}
 
 * ----------------------------------------------------------------------------
 * Supply, bias and references
 * ----------------------------------------------------------------------------
+* Reference pins at the limit of their stated source, 1 kOhm per pin with
+* 1 nF to vss
+.param r_source = 1k
+.param c_pin    = 1n
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vintsup vdd_int vdd 0
@@ -47,17 +67,21 @@ vcm_src vcm_s 0 {vcm_ref}
 rcm     vcm_s vcm 1k
 vrefp_s refp_s 0 {vcm_ref+vref/2}
 vrefn_s refn_s 0 {vcm_ref-vref/2}
-rrefp   refp_s refp 100
-rrefn   refn_s refn 100
+rrefp   refp_s refp {r_source}
+rrefn   refn_s refn {r_source}
+crefp   refp 0 {c_pin}
+crefn   refn 0 {c_pin}
 
 * ----------------------------------------------------------------------------
 * Phases and controls
 * ----------------------------------------------------------------------------
-* phi1 while the clock is high, phi2 while it is low, 4.5 ns gaps
-vphi1   phi1_s  0 pulse(0 {vdd} {first+5n}   0.5n 0.5n 120.5n {period})
-vphi1b  phi1b_s 0 pulse({vdd} 0 {first+5n}   0.5n 0.5n 120.5n {period})
-vphi2   phi2_s  0 pulse(0 {vdd} {first+131n} 0.5n 0.5n 119.5n {period})
-vphi2b  phi2b_s 0 pulse({vdd} 0 {first+131n} 0.5n 0.5n 119.5n {period})
+* phi1 while the clock is high, phi2 while it is low, with the phase
+* generator's gap between them
+.param width = {period/2 - gap - 1n}
+vphi1   phi1_s  0 pulse(0 {vdd} {first+1n}             0.5n 0.5n {width} {period})
+vphi1b  phi1b_s 0 pulse({vdd} 0 {first+1n}             0.5n 0.5n {width} {period})
+vphi2   phi2_s  0 pulse(0 {vdd} {first+period/2+1n}    0.5n 0.5n {width} {period})
+vphi2b  phi2b_s 0 pulse({vdd} 0 {first+period/2+1n}    0.5n 0.5n {width} {period})
 rphi1   phi1_s  phi1  100
 rphi1b  phi1b_s phi1b 100
 rphi2   phi2_s  phi2  100
@@ -72,18 +96,23 @@ vpower  power_down 0 0
 * ----------------------------------------------------------------------------
 * Device under test and its neighbours
 * ----------------------------------------------------------------------------
-xdut  sump sumn outp outn ch_reset chop power_down ibias vcm vdd_int vss integrator
-xref  refp refn sump sumn phi1 phi1b phi2 phi2b vdd vss sc_reference
+xdut  sump sumn outp outn ch_reset chop power_down ibias nbias vcm vdd_int vss integrator
+xref  refp refn csp csn phi1 phi1b phi2 phi2b vcm nbias vdd_int vss sc_reference
+vcsp  csp sump 0
+vcsn  csn sumn 0
 
-* master outputs: currents, the 50 MOhm legs stand in for its CMFB
-imastp sump 0 {i_master}
-imastn 0 sumn {i_master}
-rmastp vcm_s sump 50meg
-rmastn vcm_s sumn 50meg
-cmastp sump 0 200f
-cmastn sumn 0 200f
+* Master outputs and wiring. The master's CMFB holds the summing nodes at
+* vcm, here with 20 uS of common-mode conductance.
+gmastp sump 0 refp refn {g_master}
+gmastn 0 sumn refp refn {g_master}
+rmastp vcm_s sump {r_master}
+rmastn vcm_s sumn {r_master}
+cmastp sump 0 230f
+cmastn sumn 0 230f
+bcmfbp sump 0 i = 20u*((v(sump) + v(sumn))/2 - v(vcm_s))
+bcmfbn sumn 0 i = 20u*((v(sump) + v(sumn))/2 - v(vcm_s))
 
-* comparator inputs. A master that is too strong drives outp above outn.
+* comparator inputs
 ccmpp  outp 0 20f
 ccmpn  outn 0 20f
 
@@ -100,52 +129,77 @@ else
 set offset_pass
 set num_threads=1
 option numdgt=7
-save v(outp) v(outn) v(sump) v(sumn) v(refp) v(refn) v(xref.topp) v(xref.topn) i(vintsup)
+save v(outp) v(outn) v(sump) v(sumn) v(xref.botp) v(xref.botn) v(refp) v(refn)
++ v(xref.topp) v(xref.topn) i(vintsup) i(vcsp) i(vcsn)
 
-* ---- balanced master, product netlist ----
-alterparam gm_error = 0
-reset
-tran 0.2n $&stop 0 0.5n
-let out_diff = v(outp) - v(outn)
-let sum_diff = v(sump) - v(sumn)
-let top_diff = v(xref.topp) - v(xref.topn)
-let ref_diff = v(refp) - v(refn)
-meas tran dout_zero  find out_diff at=$&strobe
-meas tran sum_dumped find sum_diff at=$&dumped
-meas tran top_sampled find top_diff at=$&sampled
-meas tran top_dumped  find top_diff at=$&dumped
-meas tran ref_sampled find ref_diff at=$&sampled
-meas tran idd_avg avg i(vintsup) from=$&release to=$&strobe
-meas tran outp_max max v(outp) from=$&release to=$&strobe
-meas tran outp_min min v(outp) from=$&release to=$&strobe
-let dout_zero_mv = 1e3*dout_zero
-set balanced_plot = $curplot
-let packet_error_pct = 100*((top_sampled - top_dumped)/ref_sampled - 1)
-let sum_dumped_mv = 1e3*sum_dumped
-let idd_ua = -1e6*idd_avg
+* ---- balanced master and 0.8 % either way, product netlist ----
+* Each run measures one cycle's charge from the SC reference against fclk Cs
+* times the pins' average, which is what the master sees. Its shares are the
+* Cs path against the sampled pins (the MIM alone in mim_pct), the pins'
+* average against their sampled value, and the master's output conductance at
+* the summing nodes.
+let run = 0
+foreach error 0 0.008 -0.008
+  alterparam gm_error = $error
+  reset
+  tran 0.2n $&stop 0 0.5n
+  let out_diff = v(outp) - v(outn)
+  let top_diff = v(xref.topp) - v(xref.botp) - v(xref.topn) + v(xref.botn)
+  let ref_diff = v(refp) - v(refn)
+  let master_diff = v(sump) - v(sumn)
+  meas tran dout        find out_diff at=$&strobe
+  meas tran top_sampled find top_diff at=$&sampled
+  meas tran top_dumped  find top_diff at=$&dumped
+  meas tran ref_sampled find ref_diff at=$&sampled
+  meas tran ref_average avg ref_diff from=$&cycle to=$&dumped
+  meas tran master_dev  avg master_diff from=$&cycle to=$&dumped
+  meas tran charge_p    integ i(vcsp) from=$&cycle to=$&dumped
+  meas tran charge_n    integ i(vcsn) from=$&cycle to=$&dumped
+  meas tran idd_avg     avg i(vintsup) from=$&release to=$&strobe
+  let mos_p = @m.xref.xmcp1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xref.xmcp2.msky130_fd_pr__nfet_01v8_lvt[cgg]
+  let mos_n = @m.xref.xmcn1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xref.xmcn2.msky130_fd_pr__nfet_01v8_lvt[cgg]
+  let cs_built = cs_mim + (mos_p + mos_n)/2
+  let cs_charge = (charge_p - charge_n)/cs_built
+  let master_rel = master_dev/(2*r_master*i_master*(1 + $error))
+  let packet = 100*(cs_charge/(ref_average*(1 + master_rel)) - 1)
+  if run eq 0
+    set balanced_plot = $curplot
+    let mim_pct = 100*((top_sampled - top_dumped)/ref_sampled - 1)
+    let cs_pct = 100*(cs_charge/ref_sampled - 1)
+    let ref_pct = 100*(ref_sampled/ref_average - 1)
+    let master_pct = -100*master_rel
+    let idd_ua = -1e6*idd_avg
+    let cs_pf = 1e12*cs_built
+  end
+  set dout_$&run = $&dout
+  set packet_$&run = $&packet
+  let run = run + 1
+end
 
-* ---- master 0.8 % strong and weak ----
-alterparam gm_error = 0.008
-reset
-tran 0.2n $&stop 0 0.5n
-let out_diff = v(outp) - v(outn)
-meas tran dout_pos find out_diff at=$&strobe
-set plot_positive = $curplot
-alterparam gm_error = -0.008
-reset
-tran 0.2n $&stop 0 0.5n
-let out_diff = v(outp) - v(outn)
-meas tran dout_neg find out_diff at=$&strobe
-let dout_zero_mv = {$balanced_plot}.dout_zero_mv
-let packet_error_pct = {$balanced_plot}.packet_error_pct
-let sum_dumped_mv = {$balanced_plot}.sum_dumped_mv
+let dout_zero_mv = 1e3*$dout_0
+let dout_pos_mv = 1e3*$dout_1
+let dout_neg_mv = 1e3*$dout_2
+let threshold_pct = -0.8*(dout_pos_mv + dout_neg_mv)/(dout_pos_mv - dout_neg_mv)
+let packet_zero_pct = $packet_0
+let packet_pos_pct = $packet_1
+let packet_neg_pct = $packet_2
+* the row holds the largest of the three in magnitude
+let packet_error_pct = packet_zero_pct
+if abs(packet_pos_pct) > abs(packet_error_pct)
+  let packet_error_pct = packet_pos_pct
+end
+if abs(packet_neg_pct) > abs(packet_error_pct)
+  let packet_error_pct = packet_neg_pct
+end
+let cs_pct = {$balanced_plot}.cs_pct
+let mim_pct = {$balanced_plot}.mim_pct
+let ref_pct = {$balanced_plot}.ref_pct
+let master_pct = {$balanced_plot}.master_pct
 let idd_ua = {$balanced_plot}.idd_ua
-let dout_pos = {$plot_positive}.dout_pos
-let dout_pos_mv = 1e3*dout_pos
-let dout_neg_mv = 1e3*dout_neg
-let threshold_pct = -0.8*(dout_pos + dout_neg)/(dout_pos - dout_neg)
+let cs_pf = {$balanced_plot}.cs_pf
 print dout_pos_mv dout_zero_mv dout_neg_mv threshold_pct
-print packet_error_pct sum_dumped_mv idd_ua
+print packet_error_pct packet_zero_pct packet_pos_pct packet_neg_pct
+print cs_pct mim_pct ref_pct master_pct idd_ua cs_pf
 set nominal_plot = $curplot
 
 * ---- 5 mV planted OTA offset ----

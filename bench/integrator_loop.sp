@@ -19,8 +19,10 @@ vcm_src vcm_s 0 {vcm_ref}
 rcm     vcm_s vcm 1k
 vrefp_s refp_s 0 {vcm_ref+vref/2}
 vrefn_s refn_s 0 {vcm_ref-vref/2}
-rrefp   refp_s refp 100
-rrefn   refn_s refn 100
+rrefp   refp_s refp 1k
+rrefn   refn_s refn 1k
+crefp   refp 0 1n
+crefn   refn 0 1n
 
 * controls: integrating, straight chopper state, Cs in phi2
 vreset  ch_reset   0 0
@@ -34,8 +36,8 @@ vphi2b  phi2b 0 0
 * ----------------------------------------------------------------------------
 * Device under test and its neighbours
 * ----------------------------------------------------------------------------
-xdut  sump sumn outp outn ch_reset chop power_down ibias vcm vdd_int vss integrator
-xref  refp refn sump sumn phi1 phi1b phi2 phi2b vdd vss sc_reference
+xdut  sump sumn outp outn ch_reset chop power_down ibias nbias vcm vdd_int vss integrator
+xref  refp refn sump sumn phi1 phi1b phi2 phi2b vcm nbias vdd_int vss sc_reference
 
 * DC paths only. The 100 MOhm legs stand in for the master's CMFB and hold the
 * input common mode at 1.3 V, and the 1 GOhm legs close the differential loop

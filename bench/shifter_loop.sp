@@ -2,24 +2,29 @@ shifter_loop testbench: replica loop gain of the slave trim DAC
 * ============================================================================
 * shifter_loop.sp   replica loop gain by double injection at pg
 * ============================================================================
-* The four filter cells hang on pg and ns as in the biquad, inputs at the
-* common mode and outputs held, so the loop sees its real load.
+* The four filter cells and the master hang on pg and ns as in the top level,
+* inputs at the common mode and outputs held, so the loop sees its real load.
 
 .param code=32
 
-* supply, code, bias
+* supply, code, reference pins, bias
 vsup vdd 0 {vdd}
 .include $ROOT/bench/code_bits.sp
-xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
-xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pgo pg vdd 0 trim_dac
+vrefp refps 0 1.35
+vrefn refns 0 1.25
+rrefp refps refp 1k
+rrefn refns refn 1k
+xbias refp refn vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pgo pg vcm vdd 0 trim_dac
 
-* the four cells of the biquad
+* the four cells of the biquad and the master
 vin in 0 1.3
 vout out 0 1.3
 xg1  in in out out pg ns cmc vcasn ib2 vdd 0 gm_cell
 xg2  in in out out pg ns cmc vcasn ib3 vdd 0 gm_cell
 xg3a in in out out pg ns cmc vcasn ib4 vdd 0 gm_cell
 xg3b in in out out pg ns cmc vcasn ib5 vdd 0 gm_cell
+xgm  in in out out pg ns cmc vcasn ib7 vdd 0 gm_cell
 xcm  out out cmc vcm ib6 vdd 0 cmfb
 
 * injection between the amplifier output and the shifter gates

@@ -38,8 +38,13 @@ def coded_bias(code):
     return f""".param code={code}
 vsup vdd 0 {{vdd}}
 .include {ROOT}/bench/code_bits.sp
-xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
-xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vdd 0 trim_dac"""
+vrefp refps 0 1.35
+vrefn refns 0 1.25
+rrefp refps refp 1k
+rrefn refns refn 1k
+xbias refp refn vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12
++ vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vcm vdd 0 trim_dac"""
 
 
 def calibration_deck():
@@ -59,17 +64,30 @@ vrefp refps 0 1.35
 vrefn refns 0 1.25
 rrefp refps refp 1k
 rrefn refns refn 1k
-crefp refp 0 10p
-crefn refn 0 10p
+crefp refp 0 1n
+crefn refn 0 1n
 
-* calibration path of the top level alone, the filter's bias lines on one diode
-xbias vcm vcasn filter_lines filter_lines filter_lines filter_lines
-+ filter_lines filter_lines filter_lines filter_lines
-+ ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd 0 bias
+* calibration path of the top level alone, with the filter's DAC and the
+* eight filter shifters on pg and ns. The filter's other bias lines go to
+* one diode.
+xbias refp refn vcm vcasn ib_dac ns filter_lines filter_lines filter_lines
++ filter_lines filter_lines filter_lines ibm_g_on ibm_c_on spare1 spare2 ib_int
++ vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 half ib_dac ns pg pg vcm vdd 0 trim_dac
 xcal clk rst_n refp refn done c0 c1 c2 c3 c4 c5
-+ vcasn vcm ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd 0 calibration
-xlines filter_lines filter_lines 0 0 sky130_fd_pr__nfet_01v8 w=40 l=4
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
++ half pg ns vcasn vcm ibm_g_on ibm_c_on ib_int vdd 0 calibration
+xlines filter_lines filter_lines 0 0 sky130_fd_pr__nfet_01v8 w=30 l=4
++ ad=8.7 as=8.7 pd=60.58 ps=60.58
+xshift1 vcm shifted1 pg ns vdd 0 level_shifter
+xshift2 vcm shifted2 pg ns vdd 0 level_shifter
+xshift3 vcm shifted3 pg ns vdd 0 level_shifter
+xshift4 vcm shifted4 pg ns vdd 0 level_shifter
+xshift5 vcm shifted5 pg ns vdd 0 level_shifter
+xshift6 vcm shifted6 pg ns vdd 0 level_shifter
+xshift7 vcm shifted7 pg ns vdd 0 level_shifter
+xshift8 vcm shifted8 pg ns vdd 0 level_shifter
+cwpg pg 0 50f
+cwns ns 0 50f
 
 {CONTROL_START}
 save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)

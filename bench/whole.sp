@@ -28,8 +28,8 @@ vrefp refps 0 {vcm_in+vref/2}
 vrefn refns 0 {vcm_in-vref/2}
 rrefp refps refp 1k
 rrefn refns refn 1k
-crefp refp 0 10p
-crefn refn 0 10p
+crefp refp 0 1n
+crefn refn 0 1n
 
 * tone, 200 mVpp differential
 vinp sigp 0 sin({vcm_in} {atone} {ftone})

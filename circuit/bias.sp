@@ -4,7 +4,7 @@
 * I = 1 / (2 K R^2) with K = 4 devices' ratio, so every V_B made from it
 * follows 1/(K_N R). Each ibN sources 5 uA into a block's own diode.
 
-.subckt bias vcm vcasn ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd vss
+.subckt bias refp refn vcm vcasn ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd vss
 
 * constant-gm core
 XM1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -16,23 +16,32 @@ XM3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=2
 XM4 n1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * start-up
-XS1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-*   weak pull-up, under 1 uA
+XS1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*   weak pull-up, under 1 uA. Keep L under 19 um, beyond it the ss model of
+*   this bin stops the operating point with Pclm < 0.
 XS2 su n1  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 *   strong, so su falls hard once n1 is up, even at ss and -40 C
 XS3 pb su  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   pulls pb down only while n1 is still low
 
-* common-mode reference
-XRT vdd vcm vss sky130_fd_pr__res_high_po w=0.5 l=150
-XRB vcm vss vss sky130_fd_pr__res_high_po w=0.5 l=390
-*   about 100k over 260k, 5 uA, 1.3 V at 1.8 V
+* common mode
+XRCP refp vcm vss sky130_fd_pr__res_high_po w=0.5 l=300
+XRCN vcm refn vss sky130_fd_pr__res_high_po w=0.5 l=300
+*   midpoint of the reference pins, 0.25 uA between them
+XCCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+*   keeps the sampling kicks on the reference pins off vcm
 
 * cascode gate
-XMV  vcasn pb  vdd   vdd sky130_fd_pr__pfet_01v8     w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XV1  vcasn vcasn vx  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XV2  vx    vx    vss vss sky130_fd_pr__nfet_01v8     w=2  l=2 ad=0.58 as=0.58 pd=4.58  ps=4.58
-*   two gate-source drops near 1.45 V, tracking the cascode threshold
+* vcasn = vcm - Vgs(M1) + I R + Vgs(cascode), so the quad's drains sit one
+* I R above its source and follow vcm and both thresholds.
+XCS  cf    n1    vss vss sky130_fd_pr__nfet_01v8     w=8    l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCF  vdd   vcm   cf  vss sky130_fd_pr__nfet_01v8     w=2.65 l=8 ad=0.77 as=0.77 pd=5.88  ps=5.88
+*   quad replica at M1's current density
+XRC  cg    cf    vss sky130_fd_pr__res_high_po w=0.5 l=190
+*   0.46 V at ss_cold to 0.75 V at ff_hot, between the quad and cascode edges
+XCC  vcasn vcasn cg  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+*   cascode replica at its current density
+XCP  vcasn pb    vdd vdd sky130_fd_pr__pfet_01v8     w=12   l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * outputs
 XO0  ib0  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -10,35 +10,47 @@
 XCORE inp inn n1p n1n outp outn pg ns vcasn vcm
 + ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2 vdd vss gm_core
 
-* The unit is 7% over 0.75 pF to absorb the calibration's high Gm at tt,
-* where Cs delivers more than Cs Vref per cycle.
+* C1 and C2 use the 0.4 pF unit of Cs and Ch (13.99 um square drawn).
+* The ADC, gate and wire share of C2 is matched by a MOS share in Cs, so
+* the MIM corner cancels in Cs / sqrt(C1 C2).
 
-* C1, 6 units of 0.80 pF per side
-XC1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1p5 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1p6 n1p vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1n5 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC1n6 n1n vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-*   with 0.2 pF of G2 gates and 0.1 pF of drains and wire, 5.1 pF
+* C1, 12 units per side
+XC1p01 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p02 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p03 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p04 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p05 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p06 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p07 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p08 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p09 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p10 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p11 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p12 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n01 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n02 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n03 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n04 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n05 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n06 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n07 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n08 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n09 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n10 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n11 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n12 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+*   4.80 pF, with about 0.29 pF of G2 gates, drains and wire, 5.09 pF
 
-* C2, 2 units of 0.80 pF per side
-XC2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC2p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC2n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-XC2n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05
-*   with 0.4 pF of G3 gates, 0.1 pF of wire and the 0.5 pF ADC, 2.6 pF
-
-* estimated wire loads
-CW1P n1p  vss 20f
-CW1N n1n  vss 20f
-CW2P outp vss 20f
-CW2N outn vss 20f
+* C2, 4 units per side
+XC2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2p3 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2p4 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2n4 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+*   1.60 pF, with about 0.47 pF of G3 gates, drains and wire and the
+*   0.5 pF ADC input, 2.57 pF
 
 .ends biquad

@@ -3,30 +3,30 @@
 * ============================================================================
 
 .subckt calibration clk rst_n refp refn done code0 code1 code2 code3 code4 code5
-+ vcasn vcm ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd vss
++ half pg ns vcasn vcm ibm_g_on ibm_c_on ib_int vdd vss
 
 * ----------------------------------------------------------------------------
 * Master transconductor
 * ----------------------------------------------------------------------------
-* Its DAC carries half = 1 during the search, half a unit under the filter's.
+* The master's shifters hang on the filter's DAC and replica (pg, ns), so
+* the replica loop's offset and the DAC's I R are common to master and
+* filter and cancel in the trim. The DAC carries half = 1 during the search,
+* so the master runs half a unit under the code that the filter keeps.
 XSWG ibm_g_on   ibm_g   power_down vdd vss bias_switch
 XSWC ibm_c_on   ibm_c   power_down vdd vss bias_switch
-XSWD ibm_dac_on ibm_dac power_down vdd vss bias_switch
-XSWN nsm_on     nsm     power_down vdd vss bias_switch
-XMDAC code0 code1 code2 code3 code4 code5 half ibm_dac nsm pgm pgm vdd vss trim_dac
 
 * The master's offset is chopped: inputs and outputs reverse together, so
 * its signal keeps its sign at the summing nodes.
 XCHI refp refn gmip gmin chop vdd vss chopper
-XGM  gmip gmin mop mon pgm nsm cmcm vcasn ibm_g vdd vss gm_cell
+XGM  gmip gmin mop mon pg ns cmcm vcasn ibm_g vdd vss gm_cell
 XCMM mop mon cmcm vcm ibm_c vdd vss cmfb
 XCHO mon mop sump sumn chop vdd vss chopper
 
 * ----------------------------------------------------------------------------
 * Reference, integrator and comparator
 * ----------------------------------------------------------------------------
-XSC  refp refn sump sumn phi1 phi1b phi2 phi2b vdd vss sc_reference
-XINT sump sumn intp intn ch_reset chop power_down ib_int vcm vdd vss integrator
+XSC  refp refn sump sumn phi1 phi1b phi2 phi2b vcm int_bias vdd vss sc_reference
+XINT sump sumn intp intn ch_reset chop power_down ib_int int_bias vcm vdd vss integrator
 XCMP intn intp strobe cmp cmpb vdd vss strongarm
 
 * ----------------------------------------------------------------------------

@@ -6,17 +6,18 @@
 + code0 code1 code2 code3 code4 code5 vdd vss
 
 * bias
-XBIAS vcm vcasn ib_dac ns ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2
-+ ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd vss bias
+* Two outputs are spare since the master shares the filter's DAC.
+XBIAS refp refn vcm vcasn ib_dac ns ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2
++ ibm_g_on ibm_c_on ib_spare1 ib_spare2 ib_int vdd vss bias
 
 * filter
-XDAC code0 code1 code2 code3 code4 code5 vss ib_dac ns pg pg vdd vss trim_dac
+XDAC code0 code1 code2 code3 code4 code5 half ib_dac ns pg pg vcm vdd vss trim_dac
 XCORE inp inn outp outn pg ns vcasn vcm ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2
 + vdd vss biquad
 
 * calibration
 XCAL clk rst_n refp refn done code0 code1 code2 code3 code4 code5
-+ vcasn vcm ibm_g_on ibm_c_on ibm_dac_on nsm_on ib_int vdd vss calibration
++ half pg ns vcasn vcm ibm_g_on ibm_c_on ib_int vdd vss calibration
 
 * estimated wire loads
 CWPG pg vss 50f

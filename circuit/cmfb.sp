@@ -21,8 +21,8 @@ XS3 fr  ibias  vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.73 as=0.73 pd=5.58
 *   2.5 uA each, the reference follower matches the sense pair
 
 * averaging
-XRP fp avg vss sky130_fd_pr__res_high_po w=1 l=150
-XRN fn avg vss sky130_fd_pr__res_high_po w=1 l=150
+XRP fp avg vss sky130_fd_pr__res_high_po w=1.41 l=212
+XRN fn avg vss sky130_fd_pr__res_high_po w=1.41 l=212
 *   about 50 kOhm each, so the followers see only the differential swing
 
 * error amplifier

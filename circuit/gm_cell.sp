@@ -14,11 +14,17 @@ XLSP inp sp pg ns vdd vss level_shifter
 XLSN inn sn pg ns vdd vss level_shifter
 
 * quad
-XM1 da inp vs  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 ps=7.58
-XM3 db inn vs  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 ps=7.58
-XM2 db sp  s2  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 ps=7.58
-XM4 da sn  s4  vss sky130_fd_pr__nfet_01v8 w=3.5 l=8   ad=1.02 as=1.02 pd=7.58 ps=7.58
-*   K_N = 55 uA/V2 each, so 2 K_N V_B = 22 uS at V_B = 0.2 V
+XM1A da inp vs  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XM1B da inp vs  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XM3A db inn vs  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XM3B db inn vs  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XM2A db sp  s2  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XM2B db sp  s2  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XM4A da sn  s4  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XM4B da sn  s4  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
+*   each device in two halves, the units of the drawn common-centroid
+*   array, so every cell uses the model bin of 1.68 to 2 um that the
+*   layout draws. K_N = 55 uA/V2 a pair gives 2 K_N V_B = 22 uS at 0.2 V.
 
 * offset-pair degeneration
 XM5 s2 vc vs vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -38,9 +44,9 @@ XMN2 pb ibias  vss vss sky130_fd_pr__nfet_01v8 w=5    l=4 ad=1.45 as=1.45 pd=10.
 XMPD pb pb  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascodes
-XMCA outn vcasn da vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCB outp vcasn db vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-*   low threshold keeps vcasn under 1.5 V with the quad drains near 0.8 V
+XMCA outn vcasn da vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCB outp vcasn db vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+*   low threshold and wide, so vcasn stays clear of the supply at ss and 1.7 V
 
 * loads
 XMLA outn pb  vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58

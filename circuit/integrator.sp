@@ -2,7 +2,7 @@
 * integrator.sp   chopped switched-capacitor integrator with its CMFB
 * ============================================================================
 
-.subckt integrator inp inn outp outn ch_reset chop power_down ibias vcm vdd vss
+.subckt integrator inp inn outp outn ch_reset chop power_down ibias nbias vcm vdd vss
 
 * ----------------------------------------------------------------------------
 * Control complements
@@ -17,15 +17,16 @@ XMDN powerb power_down vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * ----------------------------------------------------------------------------
 * Bias input
 * ----------------------------------------------------------------------------
-XMBS ibias powerb nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBS ibias powerb nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   series switch, opens the ibias path at power-down (80 mV drop at 5 uA)
-XMB0 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-*   5 uA reference diode, long for mirror accuracy
+XMB0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   5 uA reference diode, long for mirror accuracy. It also biases the
+*   bottom-plate followers of the SC reference.
 
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-XM0 tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *   2 x 5 uA tail
 XM1 d1 gp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2 d2 gn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -46,8 +47,8 @@ XM4C d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XM5 op d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XM6 on d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 *   3 x the load density gives 15 uA, wide so the output reaches 1.6 V
-XM7A op nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM8A on nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM7A op nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM8A on nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *   fixed half of the output sink, 7.5 uA
 XM7B op cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM8B on cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -56,10 +57,10 @@ XM8B on cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
-XCCP d1 zp sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCCN d2 zn sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-*   0.3 pF, the loop crosses at 13 MHz with Cs on the summing nodes and at
-*   46 MHz without, where the margin is smallest
+XCCP d1 zp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCCN d2 zn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+*   one 0.4 pF unit. The bottom-plate followers hide Cs from the summing
+*   nodes, so the loop crosses at 30 to 60 MHz in both phases.
 XRZP zp op vss sky130_fd_pr__res_high_po w=0.35 l=16
 XRZN zn on vss sky130_fd_pr__res_high_po w=0.35 l=16
 *   about 17 kOhm, well above 1/gm of M5, so the zero moves into the left
@@ -71,8 +72,8 @@ XRZN zn on vss sky130_fd_pr__res_high_po w=0.35 l=16
 * The loop is proportional and of moderate gain. During reset the output
 * is tied to the summing node, whose common mode the master also regulates, so
 * an integrating loop here would fight the master's CMFB to a rail.
-XMCT1 ct1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCT2 ct2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCT1 ct1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCT2 ct2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   2.5 uA per sense pair
 XMS1 cx  outp ct1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 vdd vcm  ct1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,7 +120,7 @@ XNRN inn ch_reset outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * ----------------------------------------------------------------------------
 * Power-down clamps
 * ----------------------------------------------------------------------------
-XMPB  nb  power_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPB  nbias power_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPC  cmc power_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPX  cx  powerb     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPD1 d1  powerb     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,66 +1,103 @@
 * ============================================================================
-* sc_reference.sp   switched-capacitor reference resistor, Cs = 5.6 pF per side
+* sc_reference.sp   switched-capacitor reference resistor, Cs = 5.7 pF per side
 * ============================================================================
 
-.subckt sc_reference refp refn sump sumn phi1 phi1b phi2 phi2b vdd vss
+.subckt sc_reference refp refn sump sumn phi1 phi1b phi2 phi2b vcm nbias vdd vss
 
 * ----------------------------------------------------------------------------
 * Sampling switches, phi1
 * ----------------------------------------------------------------------------
-* PMOS about 1.4 kOhm at 1.3 V, so Ron Cs = 8 ns and a half period holds more
-* than 12 time constants. NMOS is half the PMOS width and adds mainly
-* the opposite injection, so both sides see the same switch charge.
-XPS1P refp phi1b topp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS1P refp phi1  topp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPS1N refn phi1b topn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS1N refn phi1  topn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS about 1 kOhm at 1.35 V and ss, -40 C, so the sample settles within
+* phi1 together with the follower. The NMOS mainly balances the injection.
+XPS1P refp phi1b topp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XNS1P refp phi1  topp vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XPS1N refn phi1b topn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XNS1N refn phi1  topn vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
 * Dump switches, phi2
 * ----------------------------------------------------------------------------
-* same as the sampling switches: both sides open at the same summing-node
-* voltage, so their injection is common mode
-XPS2P topp phi2b sump vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS2P topp phi2  sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPS2N topn phi2b sumn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS2N topn phi2  sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS2P topp phi2b sump vdd sky130_fd_pr__pfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNS2P topp phi2  sump vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XPS2N topn phi2b sumn vdd sky130_fd_pr__pfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNS2N topn phi2  sumn vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
-* Cs, p side
+* Cs, 11 MIM units of 0.4 pF and a MOS share per side
 * ----------------------------------------------------------------------------
-* 14 units of 0.4 pF (13.99 um square drawn), top plate switched and bottom
-* plate on vss
-XCp01 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp02 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp03 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp04 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp05 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp06 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp07 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp08 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp09 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp10 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp11 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp12 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp13 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCp14 topp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+* Any share of Cs added later must also sit between top and bottom plate. A
+* share to vss would see the summing-node residual that the followers remove.
+XCp01 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp02 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp03 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp04 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp05 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp06 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp07 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp08 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp09 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp10 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp11 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+XCn01 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn02 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn03 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn04 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn05 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn06 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn07 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn08 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn09 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn10 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn11 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+
+* MOS share of Cs
+* Matches the ADC, gate and wire share of C1 and C2, which the MIM corner
+* does not move, so Cs / sqrt(C1 C2) holds over the MIM corner. The gate
+* sits on the top plate and the channel on the bottom plate, in an isolated
+* p-well like the followers. About 1.34 pF, 23% of Cs.
+XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMCp2 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * ----------------------------------------------------------------------------
-* Cs, n side
+* Bottom-plate followers
 * ----------------------------------------------------------------------------
-XCn01 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn02 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn03 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn04 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn05 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn06 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn07 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn08 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn09 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn10 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn11 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn12 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn13 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCn14 topn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+* The master's current keeps the summing nodes a few mV off vcm while Cs
+* dumps. The bottom plates follow the summing nodes during phi2 and vcm
+* during phi1, both through the same follower, so each packet is Cs times
+* (ref - vcm) whatever that residual and the follower's own offset are.
+* Body tied to source (isolated p-well) for a gain of 0.99.
+XFP vdd gatep botp botp sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XFN vdd gaten botn botn sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+*   25 uA each from the integrator's bias, 5 x its diode. Less current
+*   leaves the sample unsettled at ss, -40 C.
+XSP botp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSN botn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ----------------------------------------------------------------------------
+* Follower input selection
+* ----------------------------------------------------------------------------
+* A NOR latch set by phi1 and reset by phi2 moves the follower gates only at
+* the start of a phase, while Cs is connected. Switching them when a phase
+* ends would move the bottom plates while the top switch opens.
+XRP1 rest1 phi2  vdd   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP2 rest  track rest1 vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN1 rest  phi2  vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRN2 rest  track vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XTP1 track1 phi1 vdd   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP2 track rest  track1 vdd sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTN1 track phi1  vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XTN2 track rest  vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+XGRP vcm  rest  gatep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGRQ vcm  track gatep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGTP sump track gatep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGTQ sump rest  gatep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGRN vcm  rest  gaten vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGRM vcm  track gaten vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGTN sumn track gaten vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGTM sumn rest  gaten vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends sc_reference

@@ -6,7 +6,7 @@
 * half = 1 removes half a unit from the base, so a search rounds the code.
 * The loop closes outside, pgo to pg, so a testbench can open it.
 
-.subckt trim_dac c0 c1 c2 c3 c4 c5 half ibias ns pgo pg vdd vss
+.subckt trim_dac c0 c1 c2 c3 c4 c5 half ibias ns pgo pg vcm vdd vss
 
 * unit reference
 XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -36,27 +36,48 @@ XS5 vbn c5 d5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 XU5 d5  ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 *   switches sized to drop under 10 mV at their bit current
 
-* V_B resistor and its supply follower
+* V_B resistor
 XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=85
 *   28 kOhm: V_B = 0.2 V at 71.5 units
-XMF  vdd vdd vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-*   holds vbp near 1.2 V so the replica pair sees the filter's levels
+
+* vcm buffer
+* vbp follows vcm and sources the DAC current, so the replica follower works
+* at the node common mode like the shifters of the filter.
+XBT tb  ns  vss vss sky130_fd_pr__nfet_01v8     w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08  ps=8.08
+XB1 bo  vcm tb  vss sky130_fd_pr__nfet_01v8     w=4    l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XB2 bd  vbp tb  vss sky130_fd_pr__nfet_01v8     w=4    l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XBL bd  bd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XBM bo  bd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+*   low threshold, the pair's drains need room above 0.5 V at ss and -40 C
+XBO vbp bo  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=2   ad=3.48 as=3.48 pd=24.58 ps=24.58
+*   load density near code 32
+XBC bo  bz  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XBR bz  vbp vss sky130_fd_pr__res_high_po w=0.5 l=60
+*   Miller compensation, the resistor puts its zero in the left half plane
 
 * replica shifter, same devices as level_shifter
-XMCR vdd vbp src vss sky130_fd_pr__nfet_01v8 w=3 l=6   ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMDR rep rep src vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPR rep pg  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMSR src ns  vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.7 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNS ns  ns  vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08 ps=8.08
+XMCR vdd vbp src vss sky130_fd_pr__nfet_01v8 w=3    l=6   ad=0.87 as=0.87 pd=6.58  ps=6.58
+XMDR rep rep src vss sky130_fd_pr__nfet_01v8 w=8    l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPR rep pg  vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMSR src ns  vss vss sky130_fd_pr__nfet_01v8 w=6    l=4.7 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNS ns  ns  vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08  ps=8.08
 
 * replica loop amplifier
-XA1 a1 rep ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA2 pgo vbn ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XAT ta ns  vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XP1 a1 a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 pgo a1  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCC pgo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCC2 pgo vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-*   1.6 pF dominant pole, replica loop near 4 MHz
+* The pair's currents are mirrored out, so pgo can sit at the shifters' PMOS
+* gate level, which is below the pair's drains at ss and -40 C.
+XAT ta  ns  vss vss sky130_fd_pr__nfet_01v8     w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08  ps=8.08
+XA1 ma  rep ta  vss sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XA2 mb  vbn ta  vss sky130_fd_pr__nfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+*   16 um2, their offset goes straight into V_B
+XL1 ma  ma  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=3   ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2 mb  mb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=3   ad=1.74 as=1.74 pd=12.58 ps=12.58
+XO1 pgo ma  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=3   ad=1.74 as=1.74 pd=12.58 ps=12.58
+XO2 nm  mb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=3   ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN1 nm  nm  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XN2 pgo nm  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8   ad=0.58 as=0.58 pd=4.58  ps=4.58
+*   long, so the mirrors hold their ratio with pgo far from their diodes
+XCC  pgo vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCC2 pgo vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+*   2.3 pF dominant pole, the mirror poles lie near 20 MHz
 
 .ends trim_dac
