@@ -37,10 +37,10 @@ integrator, SC reference and master stand-in through one calibration bit
 * Its Gm is fclk Cs (1 + gm_error), with Cs from the PDK's own MIM values.
 * The legs give it the output conductance of a unit cell, 1.6% of Gm (the
 * worst corner of the gm_cell bench).
-* Cs is 11 MIM units and a MOS share of about 1.34 pF. Each run measures the
+* Cs is 11 MIM units and a MOS share of about 1.48 pF. Each run measures the
 * MOS share at its last point, so the packet is judged against the Cs built.
 .param cs_mim      = {11*sw_cap_mim_ca*(13.99 + sw_cap_mim_dw*1e6)**2}
-.param cs_side     = {cs_mim + 1.34p}
+.param cs_side     = {cs_mim + 1.48p}
 .param g_master    = {cs_side/period/2*(1 + gm_error)}
 .param i_master    = {g_master*vref}
 .param master_loss = 0.016

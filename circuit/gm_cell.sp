@@ -24,17 +24,20 @@ XM4A da sn  s4  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 p
 XM4B da sn  s4  vss sky130_fd_pr__nfet_01v8 w=1.75 l=8 ad=0.51 as=0.51 pd=4.08 ps=4.08
 *   each device in two halves, the units of the drawn common-centroid
 *   array, so every cell uses the model bin of 1.68 to 2 um that the
-*   layout draws. K_N = 55 uA/V2 a pair gives 2 K_N V_B = 22 uS at 0.2 V.
+*   layout draws. The two halves together give K_N = 55 uA/V2, and
+*   2 K_N V_B = 22 uS at 0.2 V.
 
 * offset-pair degeneration
 XM5 s2 vc vs vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM6 s4 vc vs vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-*   triode, near 3 kOhm. Width taken from the cell bench, where it
-*   gave the flattest Gm; the square-law solver, blind to moderate
-*   inversion of the offset pair, asks for far less resistance.
-XM7  vc vc vs  vss sky130_fd_pr__nfet_01v8 w=0.5 l=4  ad=0.15 as=0.15 pd=1.58  ps=1.58
+*   triode, sized with M7 on the cell testbench for the flattest Gm over
+*   the three corners. The square-law solver, blind to moderate inversion
+*   of the offset pair, asks for far less resistance.
+XM7  vc vc vs  vss sky130_fd_pr__nfet_01v8 w=3   l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM7P vc pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=9 ad=0.73 as=0.73 pd=5.58 ps=5.58
-*   beta = 1.25 uA / 16 uA, M7 kept small with its current
+*   beta = 1.25 uA / 16 uA. M7 is wide, so it sits near weak inversion and
+*   M5/M6 get little gate drive. The higher resistance keeps Gm flatter at
+*   ss, -40 C, where the offset pair runs short of range at large V_B.
 
 * tail and cell bias
 XMB  ibias ibias  vss vss sky130_fd_pr__nfet_01v8 w=5    l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58

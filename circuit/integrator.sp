@@ -47,12 +47,14 @@ XM4C d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XM5 op d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XM6 on d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 *   3 x the load density gives 15 uA, wide so the output reaches 1.6 V
-XM7A op nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM8A on nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-*   fixed half of the output sink, 7.5 uA
+* The CMFB sets the whole output sink. A fixed share latched the power-up
+* state: with the outputs tied to low summing nodes during reset the input
+* pair and M5/M6 are off, and a fixed sink held every node near 0.5 V.
+XM7A op cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM7B op cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM8A on cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM8B on cmc vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-*   CMFB half of the output sink, 7.5 uA at balance
+*   15 uA at balance, in two units per side
 
 * ----------------------------------------------------------------------------
 * Miller compensation
@@ -85,7 +87,7 @@ XMCX cx  cx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XMCM cmc cx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *   unity mirror of the sensed current into the sink diode
 XMCD cmc cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*   a third of M7B, 2.5 uA to 7.5 uA
+*   a sixth of the sink, 2.5 uA to 15 uA
 
 * ----------------------------------------------------------------------------
 * Choppers and Ch

@@ -9,9 +9,12 @@ Claritytune Design Notes
 1. Scope
 ========
 
-Each note records a failure met while the first cut was brought up at the
-typical corner, with its cause and the fix. Figures are schematic figures at
-tt (1.8 V, 27 C) from the run that each note names.
+Each note records a failure met while the design was brought up, with its
+cause and the fix. Notes 2.1 to 2.10 come from the first cut at the typical
+corner. Notes 2.11 onwards come from the repairs of the corners and the
+drawn core. Figures are schematic figures from the run that each note names
+(``signoff sim`` of the named bench at the named corner) unless a note says
+that they are extracted.
 
 2. Failures and fixes
 =====================
@@ -71,7 +74,9 @@ and C2 unit was raised from 0.75 pF to 0.79 pF, which gave 1.000 MHz at the
 same code. After the noise changes of 2.8 the search selects code 45 and the
 cutoff was 1.013 MHz, so the unit is now 0.80 pF (1.002 MHz at code 45, the
 trimmed filter deck at tt). Because the error follows the OTA's bandwidth,
-the spread of this term over the corners is still open.
+this only centred tt. The larger unit was removed when the packet error was
+fixed at its cause (note 2.17): C1 and C2 are now 12 and 4 units of the
+0.4 pF unit of Cs and Ch, the values that the filter equations give.
 
 2.7 Offset of the chopped integrator at the strobe
 --------------------------------------------------
@@ -114,6 +119,134 @@ measurement then stopped on a transient whose printed time points repeated,
 because breakpoints closer than the printed digits round to one time. The
 tone and settling measurements now drop repeated time points, keep the last
 value, and still fail on time that runs backwards (``tests/test_measure.py``).
+
+2.11 Calibration transient spent its time in the delay chain
+-------------------------------------------------------------
+
+One calibration transient of the first cut took 36,818 time points, and
+33,500 of them fell within 10 ns after a clock edge. Each phase of the phase
+generator timed its gap through nine ``dlygate4sd3`` cells, so every clock
+edge rippled through 36 gate stages. Two ``clkdlybuf4s50`` cells per phase
+now give a gap of 1.05 ns at tt, 0.84 ns at ff_hot and 1.49 ns at ss_cold
+(``bench/phase_gen.sp``, plain ngspice). The trimmed bench also calibrates
+on the calibration path alone (bias, DAC, calibration block and the eight
+filter shifters on pg and ns), because the filter does not set the code.
+The calibration at tt now takes 27,056 time points and 148 s of transient
+analysis (``trimmed`` at tt), and the whole bench at tt takes 4 min 38 s of
+CPU time instead of 12 min 36 s.
+
+2.12 The kit's delay gate stops the ss model
+--------------------------------------------
+
+At ss and -40 C the ``pfet_01v8_hvt`` of W = 0.42 um and L = 0.5 um inside
+``dlygate4sd3`` is rejected by the model check with Pclm < 0, and ngspice
+abandons the run (``bench/phase_gen.sp`` at ss_cold). The delay cells that
+replaced it use only L = 0.15 um devices. The same model bin of
+``pfet_01v8`` (W 0.42 to 0.55 um) fails above about L = 19 um, which is why
+the bias start-up pull-up is now 0.42/16 instead of 0.42/20 (note 2.15).
+
+2.13 The node common mode followed the supply
+----------------------------------------------
+
+vcm was a divider at 0.72 vdd (1.23 V at 1.7 V, 1.37 V at 1.9 V), while the
+reference and the input sit at 1.30 V. vcm is now the midpoint of the
+reference pins through two 200 kOhm ``res_high_po``, so it is 1.300 V at
+every corner (``dac`` bench, row vcm_level). The divider draws 0.25 uA from
+the pins, which Cs and the master both see, so it cancels in the trim.
+
+2.14 The quad at the edge of saturation
+---------------------------------------
+
+The cascode gate was two gate-source drops above ground and left M1 only
+36 mV above its saturation voltage at ff_hot with a 1.4 V input. It is now
+vcm less a replica of M1's gate-source drop, plus an I R drop, plus a
+replica of the cascode's drop, so the quad's drains sit one I R above its
+source and follow vcm and both thresholds. The cascodes were widened from
+4/1 to 16/1 to keep vcasn under the pull-up's limit at 1.7 V. The worst
+margin of the quad over an input common mode of 1.2 to 1.4 V is 176 mV at
+tt, 138 mV at ss_cold and 224 mV at ff_hot (``gm_cell``, row
+quad_saturation_margin).
+
+2.15 No bias operating point at ss
+----------------------------------
+
+A DC operating point of the bias aborted at ss with Pclm < 0 on the 0.42/20
+start-up pull-up (note 2.12). The pull-up is now 0.42/16, which draws 0.50
+to 0.93 uA over the corners, and the bias converges at every corner and
+crossing that was run.
+
+2.16 The DAC replica off its levels
+-----------------------------------
+
+The replica follower's gate sat at vdd less a gate-source drop (0.94 V at
+ss_cold), so its sink was in triode and V_B came out 24% above the DAC's
+I R. A two-stage buffer now holds the top of the V_B resistor at vcm and
+sources the DAC current. Its inputs then sat near 1.1 V, above what the old
+replica amplifier could take while pgo stays at the shifters' PMOS gate
+level (0.41 V at ss_cold), so the amplifier now mirrors its pair's currents
+out. V_B at code 32 is within 0.35% (tt), 0.79% (ss_cold) and 0.17%
+(ff_hot) of I R (``dac``, row dac_vb_error), and the replica loop keeps
+56 to 71 degrees of margin.
+
+2.17 Cs packet error fixed at the summing node
+-----------------------------------------------
+
+Switches alone cannot cancel a steady summing-node residual e, because any
+network between the pins, vss and the summing nodes delivers
+Cs (vref - k e) with k of at least one half. Far more OTA bandwidth would
+need about 600 MHz of unity-gain frequency for 0.3%. The Cs bottom plates
+now sit on source followers (nfet 40/0.5, body on source, 25 uA) whose gates
+take vcm during phi1 and the summing node during phi2, so each packet is
+Cs (ref - vcm) whatever the residual and the follower's offset are. The
+sampling PMOS was widened to w = 10, because w = 2 left the sample 2.6%
+short at ss_cold, and the Miller capacitor is one 0.4 pF unit for phase
+margin once Cs no longer loads the summing nodes. The bench's reference
+pins are 1 kOhm with 1 nF, the stated source, because 10 pF left a 2.2%
+difference between the sampled pin and its average. The packet error is
+0.43% at tt, 0.28% at ss_cold and 0.48% at ff_hot (``integrator_cal``, row
+integrator_packet_error, with the MOS share of note 2.18). Before the
+change it was 2.95%, -3.01% and 4.08%.
+
+2.18 Capacitors track over the MIM corner
+-----------------------------------------
+
+C2 holds the 0.5 pF ADC input and about 0.47 pF of gates, drains and wire
+beside 1.6 pF of MIM, so with Cs all MIM the MIM corner (+13% and -12%)
+moved the cutoff by about 2.6%. Cs is now 11 MIM units and a MOS share of
+about 1.3 pF (two ``nfet_01v8_lvt`` 13/8 per side, gate on the top plate and
+channel on the bottom plate), 23% of Cs, which matches the non-MIM share of
+C1 and C2. A 10/8 device of this kind measured 0.517 pF at tt, 0.502 pF at
+ss_cold and 0.526 pF at ff_hot at 0.5 V (plain ngspice), while a MIM unit
+moved from 0.400 pF to 0.452 pF and 0.351 pF. Cs, C1, C2 and Ch use one
+0.4 pF unit.
+
+2.19 Master against filter mismatch
+-----------------------------------
+
+With a DAC of its own, the master's Gm differed from a filter cell's by
+3.24% sigma over 10 samples at tt (``master_slave --samples 10``). Most of
+it came from the replica loop amplifier's offset (-7 to +9 mV on V_B) and
+the DAC's I R (about 1.5%). The master's shifters now hang on the filter's
+DAC and replica, which carries half a unit less during the search, so both
+terms are common and cancel in the trim. The sigma fell to 0.83% (range
+-2.58% to +0.26%, same bench).
+
+2.20 Drawn devices in other model bins
+--------------------------------------
+
+The kit's models are binned by width. The layout first split every device
+above 7 um, and single devices then carried 4 to 18% different current, so
+the extracted Gm was 11% below the schematic at ss_cold. Fingers now stay
+in their schematic bin. The quad's halves of 1.75 um could not, so each quad
+device of ``gm_cell`` is now written as two parallel 1.75 um devices in the
+schematic too, and the master and the drawn cells use the same devices.
+
+2.21 CMFB resistor width
+------------------------
+
+Magic's generator draws ``res_high_po`` only at the kit's widths, so the
+CMFB averaging resistors went from w = 1, l = 150 to w = 1.41, l = 212
+(47.96 kOhm in both cases at tt), drawn as five segments.
 
 3. Open items
 =============

@@ -13,9 +13,10 @@ The Claritytune Architecture was reviewed before any circuit was drawn, by
 reading it with the specification and the locked limits and working concrete
 cases through them at the worst corner. Each finding below came with a
 failing case. A second review of the architecture later added three more
-cases, which are listed in section 3. Figures quoted here are schematic
-figures from the ``signoff run`` of commit 7020b23 unless they name another
-run.
+cases, which are listed in section 3, and a review of the first cut added
+five, which are listed in section 4. Figures in sections 2 and 3 are
+schematic figures from the ``signoff run`` of commit 7020b23 unless they
+name another run.
 
 2. First review
 ===============
@@ -130,13 +131,89 @@ architecture, are listed in the following table.
    * - 3
      - No configuration of kind analog checks the drawn core, so a layout
        change that breaks DRC or LVS would still pass the rows.
-     - not built yet
-     - The drawn core gets its own configuration of kind analog, with its
+     - fixed
+     - The drawn core has its own configuration of kind analog, with its
        cell bench, the corners and the planted layout fault, and the
-       trimmed bench uses the netlist extracted from that layout.
-     - Listed as pending until the layout is drawn.
+       filter's benches use the netlist extracted from that layout.
+     - ``signoff run`` of the core's configuration (DRC, LVS, extraction,
+       row core_gm_deviation). The planted fault ``core_dummy_gate_floating``
+       leaves the dummies' gates on a net of their own and is caught by
+       LVS.
 
-4. Offset run
+4. Review of the first cut
+==========================
+
+The first cut met every row at tt but missed the cutoff after trim at
+ss_cold (0.930 MHz) and ff_hot (0.904 MHz) and in two of ten mismatch
+samples. Its review by netlist reading and operating points found the five
+cases below, numbered as in the Claritytune Design Review. Figures are
+schematic figures from ``signoff sim`` of the named bench unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - vcm was a divider at 0.72 vdd (1.37 V at 1.9 V) while the reference
+       sat at 1.30 V, so at ff_hot a slave's Gm at code 32 was 8.5% under
+       the master's, with M1 at the edge of saturation.
+     - breaks cutoff
+     - vcm is the midpoint of the reference pins. The cascode gate is vcm
+       less a replica of M1's drop plus I R plus a replica of the
+       cascode's drop. The master's shifters share the filter's DAC and
+       replica.
+     - Rows vcm_level (``dac``, 1.300 V at every corner),
+       quad_saturation_margin (``gm_cell``, at least 138 mV) and gm_ratio
+       (``master_slave``, within 0.08% at every corner, 0.83% sigma over
+       10 samples at tt). The cutoff rows.
+   * - 10
+     - Each Cs packet carried 3% too much charge because the summing node
+       was still ramping at the end of phi2, and a 1 kOhm reference source
+       with 10 pF added 2.2%. A 7% larger C1 and C2 unit centred tt only.
+     - breaks cutoff over corners
+     - The Cs bottom plates sit on followers of vcm (phi1) and of the
+       summing node (phi2). The reference source is stated as at most
+       1 kOhm with 1 nF per pin, and C1 and C2 are back at 12 and 4 units.
+     - Row integrator_packet_error (``integrator_cal``, 0.43%, 0.28% and
+       0.48% at tt, ss_cold and ff_hot). The cutoff rows.
+   * - 11
+     - C2 held 1.0 pF of ADC, gate and wire load beside 1.6 pF of MIM, and
+       Cs used another unit, so the MIM corner moved the cutoff by +3.0%
+       and -3.3%.
+     - risks cutoff
+     - Cs, C1, C2 and Ch use one 0.4 pF unit, and a MOS share of 23% in
+       Cs matches the non-MIM share of C1 and C2.
+     - The cutoff row at ss_cold (high C) and ff_hot (low C), and the
+       crossings with the passives swapped (the Claritytune Crossings
+       Record).
+   * - 12
+     - The DAC replica's follower gate sat at vdd less a gate-source drop,
+       so its sink was in triode and V_B came out 24% above I R at
+       ss_cold.
+     - risks cutoff at crossings
+     - A buffer holds the top of the V_B resistor at vcm, and the replica
+       amplifier mirrors its pair's currents out.
+     - Row dac_vb_error (``dac``, at most 0.79%). The planted fault
+       ``replica_on_supply`` puts the replica back on a follower from vdd
+       and is caught by that row at every corner (6.1%, 14.7% and 4.2% at
+       tt, ss_cold and ff_hot).
+   * - 13
+     - One calibration transient took 9 to 16 minutes (36,818 time points)
+       and a signoff run did 18 of them.
+     - blocks corners and extraction in CI
+     - The trimmed bench calibrates on the calibration path alone, and the
+       phase generator times its gaps with two delay cells a phase instead
+       of nine.
+     - The CPU times of ``trimmed`` and ``whole`` at tt and of the whole
+       signoff run, recorded in the README (section 3).
+
+5. Offset run
 =============
 
 ``make offset-run`` copies the project, places a 6 mV source in series with
