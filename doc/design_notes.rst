@@ -248,10 +248,63 @@ Magic's generator draws ``res_high_po`` only at the kit's widths, so the
 CMFB averaging resistors went from w = 1, l = 150 to w = 1.41, l = 212
 (47.96 kOhm in both cases at tt), drawn as five segments.
 
+2.22 The integrator held its power-up state
+-------------------------------------------
+
+Half of each integrator output sink was a fixed 7.5 uA, and the CMFB set
+only the other half. At power-up the outputs are tied to the summing nodes
+through the Ch reset switches, and those nodes come up low, where the input
+pair has no tail current and the second-stage PMOS are off. The fixed half
+then held the outputs, the summing nodes and the master's outputs near
+0.52 V until the first Ch reset ended at 6.75 us, and at ss, 1.7 V, -40 C
+with low passives every bit after the first was decided on a railed
+integrator. The CMFB now sets the whole sink, so at a low common mode the
+sink turns off and the master's loads lift the nodes. The summing nodes now
+sit at 1.22 to 1.35 V through the start-up reset (probe deck at that
+crossing, plain ngspice).
+
+2.23 Gm compressed at ss and -40 C
+----------------------------------
+
+At ss and -40 C the offset pair runs out of range at the large V_B that the
+search selects, and the drawn core's Gm deviation reached 10.3% at code 56.
+The width of M5/M6 barely moved it (7.80% to 7.86% for widths of 2.5 to
+10 um at code 46, schematic cell). A wider follower M7 (3/4 instead of
+0.5/4) sits nearer weak inversion and gives M5/M6 less gate drive, which
+raises Gm per code by about 16% and flattens the curve (8.83% to 6.47% on
+the schematic core at ss_cold).
+
+2.24 Extracted wiring on the filter nodes
+-----------------------------------------
+
+The extracted core adds about 120 fF per side on n1 and 145 fF on n2,
+against the 20 fF that the schematic estimate carried, and the trimmed
+cutoff on the extracted core fell to 0.967 to 0.983 MHz. This wiring is
+non-MIM capacitance like the gates and the ADC input, so it was counted into
+the MOS share of Cs (two 14.3/8 devices a side instead of two 13/8), which
+brought the cutoff to 0.977 to 1.010 MHz (signoff run of commit 4555241).
+
+2.25 The trim code drifts with temperature
+------------------------------------------
+
+V_B at code 32 rises from 0.163 V to 0.231 V between -40 C and 85 C at tt
+(``dac``), a factor of 1.42, while 1/K_N of the cells rises about 2.06
+times, so the selected code climbs with temperature and rails at 63 at ss,
+1.7 V, 85 C (the Claritytune Crossings Record). A bias core in stronger
+inversion (XM1 1/4, XM2 4/4) raised V_B(85 C) / V_B(27 C) only from 1.16 to
+1.20 and was reverted. A second constant-gm core built on the threshold
+difference of a long and a short device gave the needed slope (V_B at code
+32 from 0.109 V to 0.245 V) and brought the code at ss, 1.7 V, 85 C back to
+48 (0.990 MHz), but it widened the spread across process, and ff, 1.9 V,
+-40 C then railed at code 0 (1.235 MHz). It was reverted too. A fix needs a
+V_B that follows K_N over process as well as temperature, or a wider DAC
+range.
+
 3. Open items
 =============
 
-The cutoff after trim misses its limit at ss_cold and ff_hot and in two of
-ten mismatch samples. The corners, the crossings run, the model, the layout
-and three of the four planted faults are not built yet. Each stands in the
-pending list with its figure.
+The cutoff after trim is met at the three sign-off corners and in the ten
+mismatch samples on the extracted core. Several crossings still miss (note
+2.25 and the Claritytune Crossings Record). The model, its planted circuit
+fault and the datasheet are not built yet, and each stands in the pending
+list.

@@ -32,107 +32,156 @@ calibration blocks down, and the filter runs unclocked.
                  Cs switched at 4 MHz ------>| OTA        |
                                              +------------+
  clk, rst_n ------------> [ cal_search ] --> code[5:0], done
- code[5:0] --> [ trim DAC and shifter replica ] --> V_B of G1, G2, G3a, G3b
- code[5:0], half --> [ master trim DAC ] --> V_B of Gm, half a unit low
+ code[5:0], half --> [ trim DAC and shifter replica ] --> V_B of G1, G2, G3a,
+                      G3b and Gm (half a unit low during the search)
 ```
 
 ## 1. Results
 
-The rows of the specification are listed in the following table. Every
-analog figure is from schematic netlists with junction areas and estimated
-wire loads. None is from an extracted layout or the model yet, because
-neither exists. A row marked pending stands in `signoff/pending` with its
-reason.
+The rows of the specification and of the project are listed in the
+following table at each corner: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+-40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C). The figures
+come from `bash .ci/run` on a clean clone of commit 4555241, whose two
+`signoff run`s ended `SIGNOFF OPEN` (filter, only model_agreement open) and
+`SIGNOFF PASS` (drawn core). In the source column, "extracted core" means
+that the four filter transconductors and their CMFB blocks ran from the
+netlist extracted from the layout (capacitance only) and every other block
+from its schematic, and "schematic" means schematic netlists with junction
+areas and estimated wire loads. signoff prints such mixed runs as met on
+the schematic. The core configuration's row comes from its own `signoff
+run` after the bench's codes were set to 37, 41 and 45 (SIGNOFF PASS on the
+working tree that followed commit 4555241). No figure comes from the model,
+which is not built yet.
 
-The figures below come from `make check` on a clean clone at commit 7020b23,
-whose `signoff run` ended `SIGNOFF OPEN`. Corner figures are the worst of tt,
-ss_cold (ss, 1.7 V, -40 C, high passives) and ff_hot (ff, 1.9 V, 85 C, low
-passives).
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| cutoff after trim | 0.95 to 1.05 MHz | 1.0101 (code 45) | 0.9767 (code 39) | 1.0069 (code 37) | extracted core | met |
+| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9932 to 1.0299 (codes 42 to 52) | | | extracted core | met |
+| Gm deviation over +/-150 mV, at the selected code | at most 10% | 0.40% | 6.24% | 1.34% | extracted core | met |
+| Gm deviation of the drawn core, codes 37, 41 and 45 (core configuration) | at most 10% | 0.16% best corner | 7.25% | | extracted | met |
+| HD3, 100 kHz at 200 mVpp | at most -40 dBc | -78.4 dBc | -62.1 dBc | -67.2 dBc | extracted core with the Verilator model | met |
+| output noise, 1 kHz to 1 MHz | at most 200 uVrms | 179.2 (27 C), 175.5 (85 C) | | | extracted core, .noise estimate | met |
+| output noise, stretch | at most 150 uVrms | 179.2 | | | extracted core, .noise estimate | missed (stretch) |
+| supply current | at most 650 uA | 444.5 uA (calibration window) | | | extracted core | met |
+| calibration time | at most 25 us | 22.0 us | 22.0 us | 22.0 us | extracted core with the Verilator model | met |
+| whole circuit passes the tone | -1 to 1 dB | -0.17 dB | -0.10 dB | -0.32 dB | extracted core with the Verilator model | met |
+| CMFB phase margin | at least 45 deg | 92.9 | 97.4 | 97.1 | schematic | met |
+| shifter replica loop phase margin | at least 45 deg | 64.0 | 70.7 | 57.5 | schematic | met |
+| integrator loop phase margin | at least 45 deg | 66.1 | 69.5 | 59.1 | schematic | met |
+| bias start-up | at most 3 us | 0.95 us | 0.96 us | 0.91 us | schematic | met |
+| model HD3 against transistors | at most 3 dB | | | | model | pending, not built |
+| search bench failures | 0 | 0 | | | RTL in Verilator | met |
+| unknown outputs after reset | 0 | 0 | | | RTL in Icarus | met |
+| setup and hold slack, routed search | at least 0 ns | 194.4 ns, 0.208 ns | | | OpenROAD, slow and fast, 5% derate | met |
+| route and antenna violations | 0 | 0 | | | OpenROAD | met |
+| integrator threshold shift for a 5 mV OTA offset (project) | at most 0.5% | 0.28% | | | schematic | met |
+| Cs packet error (project) | within 0.5% | 0.42% | 0.26% | 0.48% | schematic | met |
+| master against filter cell Gm, code 32 (project) | within 1% | -0.05% | -0.07% | -0.05% | schematic | met |
+| V_B against the DAC's I R, code 32 (project) | within 2% | 0.35% | 0.79% | 0.17% | schematic | met |
+| quad saturation margin, input 1.2 to 1.4 V (project) | at least 100 mV | 180 mV | 141 mV | 228 mV | schematic | met |
+| node common mode vcm (project) | 1.28 to 1.32 V | 1.300 V | 1.300 V | 1.300 V | schematic | met |
 
-| Row | Limit | tt | Worst corner | Source | Status |
-|---|---|---|---|---|---|
-| cutoff after trim | 0.95 to 1.05 MHz | 0.993 MHz (code 44) | 0.904 MHz at ff_hot, 0.930 MHz at ss_cold | schematic | pending, met at tt only |
-| cutoff after trim, 10 mismatch samples | 0.95 to 1.05 MHz | 0.935 to 1.054 MHz | | schematic | pending, 2 samples outside |
-| Gm deviation over +/-150 mV | at most 10% | 1.27% | 8.22% at ss_cold | schematic | met |
-| HD3, 100 kHz at 200 mVpp | at most -40 dBc | -72.5 dBc | -60.4 dBc at ss_cold | schematic | met |
-| output noise, 1 kHz to 1 MHz | at most 200 uVrms | 190.6 uVrms at 27 C | 180.4 uVrms at 85 C | schematic, .noise estimate | met |
-| output noise, stretch | at most 150 uVrms | 190.6 uVrms | | schematic, .noise estimate | missed (stretch) |
-| supply current | at most 650 uA | 408.4 uA (calibration window) | | schematic | met |
-| calibration time | at most 25 us | 22.0 us | 22.0 us | schematic with the Verilator model | met |
-| whole circuit passes the tone (tt) | -1 to 1 dB | -0.19 dB | | schematic with the Verilator model | met |
-| whole circuit passes the tone | -1 to 1 dB | -0.19 dB | -0.01 to -0.19 dB | schematic with the Verilator model | met |
-| CMFB phase margin | at least 45 deg | 92.8 deg | 92.8 deg | schematic | met |
-| shifter replica loop phase margin | at least 45 deg | 80.6 deg | 78.6 deg at ff_hot | schematic | met |
-| integrator loop phase margin | at least 45 deg | 92.2 deg | 81.1 deg at ff_hot | schematic | met |
-| bias start-up | at most 3 us | 0.90 us | 0.93 us at ss_cold | schematic | met |
-| model HD3 against transistors | at most 3 dB | | | model | pending, not built |
-| search bench failures | 0 | 0 | | RTL in Verilator | met |
-| unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
-| setup and hold slack, routed search | at least 0 ns | 194.4 ns, 0.208 ns | slow and fast, 5% derate | OpenROAD, sky130_fd_sc_hd | met |
-| route and antenna violations | 0 | 0 | | OpenROAD | met |
-| threshold shift for a 5 mV OTA offset (project row) | at most 0.5% | 0.33% | | schematic | met |
+The drawn core passes Magic DRC, KLayout DRC and netgen LVS, and the
+planted layout fault is caught by LVS. The crossings of the specification's
+ranges are recorded in doc/crossings.rst, where several still miss the
+cutoff (section 1.1).
 
-The selected code was 44 at tt, 31 at ss_cold and 41 at ff_hot, inside the
-range of 2 to 61 that the trim must keep.
+![Drawn gm_core, 420 x 103 um (written by layout/plot_gm_core.py from the GDS that layout/gm_core.py draws)](doc/gm_core_layout.png)
+
+### 1.1 Open items
+
+The cutoff drifts with temperature more than the trim range covers at some
+crossings, because V_B rises 1.42 times from -40 to 85 C while 1/K_N of the
+cells rises about 2.06 times. The model, the planted circuit fault that
+moves a model figure and the datasheet are not built yet. Each stands in
+`signoff/pending` or in doc/crossings.rst with its figure.
 
 ## 2. Using the IP
 
+The pins are listed in the following table.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| inp, inn | input | 200 mVpp differential full scale, common mode 1.2 to 1.4 V |
+| outp, outn | output | filtered output into the ADC's buffered input, 0.5 pF per side |
+| clk | input | 4 MHz calibration clock |
+| rst_n | input | active low, calibration starts 16 cycles after release |
+| refp, refn | input | 100 mV differential around 1.30 V, each from at most 1 kOhm with at least 1 nF to vss; they must stay applied while the filter runs, because their midpoint is the node common mode vcm |
+| done | output | calibration finished, code held |
+| code[5:0] | output | selected trim code |
+
 The project needs these tools on the PATH: `signoff` (the project's sign-off
 command), ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog,
+Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`,
 OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 PDK in `$PDK_ROOT`, and
 Python 3.11 with numpy, scipy, matplotlib and pytest. Only a `signoff run`
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending`, so this first cut is not signed off.
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failing item stands in `signoff/pending`.
 
-The two commands below do all the work on a fresh machine.
+The commands below do the work on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the search's co-simulation model, runs the whole circuit at tt from the supply ramp to a 100 kHz tone, then the trimmed filter at tt, and prints their figures |
-| `make check` | builds everything from source, runs the unit tests, then `signoff run signoff/claritytune.toml` |
+| `make layout` | draws the core with Magic's device generator and `layout/gm_core.py` into `build/layout/gm_core.gds` |
+| `make check` | builds everything from source, runs the unit tests, then `signoff run` on `signoff/claritytune.toml` and `signoff/claritytune_core.toml` |
+| `make crossings` | outside CI, runs the block benches and the trimmed filter at the crossings of `bench/crossings.toml` into `build/crossings/` |
 
-Other targets are `make gm-cell` (Gm, its deviation and the node loss of one
-cell), `make sizing` (the K_N and theta fit and the R and beta solver),
-`make logic-bench`, `make logic-reset`, `make flow` and `make offset-run`
+Other targets are `make gm-cell`, `make sizing`, `make logic-bench`,
+`make logic-reset`, `make flow`, `make layout-png` and `make offset-run`
 (a trimmed run with a 3-sigma comparator offset planted in a copy).
 
 ## 3. Sign-off
 
-`signoff/claritytune.toml` includes the locked limits
-(`signoff/claritytune.limits.toml`) and lists the leaf blocks, the benches
-and the planted faults. The biquad and the top level are included by the
-decks. The benches are listed in the following table.
+`signoff/claritytune.toml` (kind models) includes the locked limits of the
+filter and lists the leaf blocks, the benches, the project's own rows and
+the planted faults. The drawn core `gm_core` is simulated there from its
+extracted netlist (capacitance only). `signoff/claritytune_core.toml` (kind
+analog) includes the core's locked limits and runs Magic and KLayout DRC,
+netgen LVS, extraction and the bench `core_gm`. The benches are listed in
+the following table.
 
 | Bench | Kind | Figures |
 |---|---|---|
 | whole | deck: supply ramp, reset at its end, calibration, 100 kHz tone of 200 mVpp | cal_time_us, gain_db, hd3_dbc, idd_ua, code |
-| trimmed | command: calibration, then .ac, a cell DC sweep and .noise at the code | code, f3db_mhz, gm_dev_pct, noise_uvrms |
+| trimmed | command: calibration on the calibration path, then .ac, a cell DC sweep and .noise of the filter at the code | code, f3db_mhz, gm_dev_pct, noise_uvrms |
 | cmfb_loop, shifter_loop, integrator_loop | deck: loop gain by double injection | pm_deg, ugf_mhz |
 | startup | deck: bias on a 10 us and a 0.1 us supply ramp | settle_us |
-| gm_cell | deck: one cell at code 32 | gm_us, gm_dev_pct, loss_pct |
-| integrator_cal | deck: one bit of the integrator with a 5 mV OTA offset planted in a copy | offset_shift_pct |
+| gm_cell | deck: one cell at code 32, input common mode 1.2 to 1.4 V | gm_us, gm_dev_pct, loss_pct, sat_margin_mv |
+| dac | deck: V_B of the loaded filter DAC at code 32 against its I R | vb_error_pct, vcm_v |
+| master_slave | deck: master Gm at the reference common mode against a filter cell at vcm | gm_ratio_pct |
+| integrator_cal | deck: one bit of the integrator, Cs packet and a 5 mV OTA offset planted in a copy | packet_error_pct, offset_shift_pct |
+| core_gm | deck, core configuration: every extracted core transconductor at codes 37, 41 and 45 | gm_dev_pct |
 | logic | command, no corners: Verilator search bench and Icarus reset test | failures, unknown_outputs |
 | flow | command, no corners: OpenROAD on sky130_fd_sc_hd, slow and fast with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 
-The output noise is an estimate from `.noise` on the filter path with the
-clock stopped, because ngspice has no periodic noise analysis.
+The project's own rows are vcm_level (1.28 to 1.32 V), quad_saturation_margin
+(at least 100 mV), dac_vb_error (within 2%), gm_ratio (within 1%),
+integrator_packet_error (within 0.5%) and integrator_offset_shift (at most
+0.5%). The planted faults are `search_without_half_step` (logic bench),
+`replica_on_supply` (dac_vb_error) and `core_dummy_gate_floating` (LVS of
+the core). The output noise is an estimate from `.noise` on the filter path
+with the clock stopped, because ngspice has no periodic noise analysis.
 
-One `signoff sim signoff/claritytune.toml whole --corner tt` took 12 min 36 s
-of CPU time on one thread (12 min 40 s of wall time, with three other ngspice
-runs on the machine). The whole `signoff run` in `make check` took 31 minutes
-on 8 cores (42 minutes in a second clean-clone run), most of it in the 18
-calibration transients of `whole` and `trimmed`.
+One calibration transient at tt took 157 s of transient analysis (27,391
+time points) in `trimmed` and the whole bench at tt 301 s, against 9 to 16
+minutes for one calibration of the first cut (signoff run of commit
+4555241). The clean-clone `bash .ci/run` of that commit took 14 min 35 s of
+wall time and 70 minutes of user CPU time on 8 cores, of which the filter's
+`signoff run` took about 8 minutes and the core's about 6.
 
 ## 4. Repository
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | one SPICE subcircuit a block, with the level above (`biquad.sp`) and the top (`claritytune.sp`) |
+| `circuit/` | one SPICE subcircuit a block, with the drawn core (`gm_core.sp`), the level above (`biquad.sp`) and the top (`claritytune.sp`) |
+| `layout/` | the core's layout script and its PNG writer |
 | `rtl/` | the search (`cal_search.sv`) and its co-simulation wrapper |
-| `bench/` | ngspice testbenches, the trimmed command bench and the logic benches |
+| `bench/` | ngspice testbenches, the trimmed command bench, the logic benches and the crossings configuration |
 | `flow/` | OpenROAD-flow-scripts configuration for the search |
 | `measure/` | measurements used by the benches (f3dB, HD3, Gm deviation, noise, phase margin, settling) |
 | `sizing/` | nfet_01v8 fit and the bias-offset cell solver |
 | `tests/` | unit tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review findings and design notes |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review findings, design notes, the crossings record and the layout PNG |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
