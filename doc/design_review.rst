@@ -65,8 +65,9 @@ fix that the architecture took and the test or run that covers each.
      - breaks cutoff at crossings
      - V_B follows 1/(K_N R) through a constant-gm bias, the span is 2.6:1,
        and the master runs half a unit low during the search.
-     - ``trimmed`` prints the code (44 at tt, 31 at ss_cold, 41 at
-       ff_hot). The crossings run is not built yet and is listed as pending.
+     - ``trimmed`` prints the code, and ``make crossings`` records it at six
+       crossings (the Claritytune Crossings Record). Four crossings still
+       rail the code and stand in the pending list.
    * - 5
      - The noise budget left out flicker noise.
      - breaks noise

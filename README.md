@@ -58,7 +58,7 @@ which is not built yet.
 | cutoff after trim | 0.95 to 1.05 MHz | 1.0101 (code 45) | 0.9767 (code 39) | 1.0069 (code 37) | extracted core | met |
 | cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9932 to 1.0299 (codes 42 to 52) | | | extracted core | met |
 | Gm deviation over +/-150 mV, at the selected code | at most 10% | 0.40% | 6.24% | 1.34% | extracted core | met |
-| Gm deviation of the drawn core, codes 37, 41 and 45 (core configuration) | at most 10% | 0.16% best corner | 7.25% | | extracted | met |
+| Gm deviation of the drawn core, worst cell at codes 37, 41 and 45 (core configuration) | at most 10% | 0.52% | 7.25% | 1.99% | extracted | met |
 | HD3, 100 kHz at 200 mVpp | at most -40 dBc | -78.4 dBc | -62.1 dBc | -67.2 dBc | extracted core with the Verilator model | met |
 | output noise, 1 kHz to 1 MHz | at most 200 uVrms | 179.2 (27 C), 175.5 (85 C) | | | extracted core, .noise estimate | met |
 | output noise, stretch | at most 150 uVrms | 179.2 | | | extracted core, .noise estimate | missed (stretch) |
