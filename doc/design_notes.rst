@@ -283,6 +283,9 @@ cutoff on the extracted core fell to 0.967 to 0.983 MHz. This wiring is
 non-MIM capacitance like the gates and the ADC input, so it was counted into
 the MOS share of Cs (two 14.3/8 devices a side instead of two 13/8), which
 brought the cutoff to 0.977 to 1.010 MHz (signoff run of commit 4555241).
+The wiring alone asks for about 1.5% more Cs. The step taken was 2.5%,
+chosen from the trimmed cutoff of the run before, so about 1% of it centres
+the cutoff rather than follows from the extracted capacitance.
 
 2.25 The trim code drifts with temperature
 ------------------------------------------
