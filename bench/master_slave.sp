@@ -44,6 +44,16 @@ vsump sump sump_f 0
 vsumn sumn sumn_f 0
 
 * ----------------------------------------------------------------------------
+* Free master
+* ----------------------------------------------------------------------------
+* A second master whose outputs only see the summing-node capacitance, so its
+* own CMFB alone sets their common mode, as while the integrator integrates.
+xfree ip in freep freen pg ns cmcf vcasn ib5 vdd 0 gm_cell
+xcmf freep freen cmcf vcm ib6 vdd 0 cmfb
+cfreep freep 0 8p
+cfreen freen 0 8p
+
+* ----------------------------------------------------------------------------
 * Slave
 * ----------------------------------------------------------------------------
 xdac c0 c1 c2 c3 c4 c5 half ib_dac ns pg pg vcm vdd 0 trim_dac
@@ -73,6 +83,7 @@ let gm_slave = deriv(islave)/deriv(v(sinp) - v(sinn))
 let gm_master_us = 1e6*abs(gm_master[8])
 let gm_slave_us = 1e6*abs(gm_slave[8])
 let gm_ratio_pct = 100*(gm_master_us/gm_slave_us - 1)
-print gm_master_us gm_slave_us gm_ratio_pct
+let master_cm_v = (v(freep)[8] + v(freen)[8])/2
+print gm_master_us gm_slave_us gm_ratio_pct master_cm_v
 .endc
 .end

@@ -1,7 +1,7 @@
 * ============================================================================
 * trim_dac.sp   6-bit V_B current DAC with the shifter replica
 * ============================================================================
-* V_B = (40 + code) I_u R_vb across XRVB. The replica loop forces the replica
+* V_B = (2.4 + code) I_u R_vb across XRVB. The replica loop forces the replica
 * shifter to copy it and hands its currents to every shifter through pg/ns.
 * half = 1 removes half a unit from the base, so a search rounds the code.
 * The loop closes outside, pgo to pg, so a testbench can open it.
@@ -9,11 +9,13 @@
 .subckt trim_dac c0 c1 c2 c3 c4 c5 half ibias ns pgo pg vcm vdd vss
 
 * unit reference
-XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-*   5 uA in, 0.1 uA per um of width
+XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=34 l=4 ad=9.86 as=9.86 pd=68.58 ps=68.58
+*   5 uA in, 0.1 uA in each 1/4 unit, whose model bin carries less per um
 
-* base of 39.5 units
-XMBASE vbn ibias vss vss sky130_fd_pr__nfet_01v8 w=39.5 l=4 ad=11.46 as=11.46 pd=79.58 ps=79.58
+* base of 1.9 units
+XMBASE vbn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
+*   a small base, because the cell's Gm has a large part that V_B does not
+*   tune and the search must span 6.7:1 in V_B over the crossings
 
 * half unit, on when half is low
 XHP halfb half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,22 +25,32 @@ XUH dh  ibias    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.
 
 * binary bits
 XS0 vbn c0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU0 d0  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XU0 d0  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 m=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
 XS1 vbn c1 d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1 d1  ibias vss vss sky130_fd_pr__nfet_01v8 w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XU1 d1  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 m=2  ad=0.29 as=0.29 pd=2.58  ps=2.58
 XS2 vbn c2 d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2 d2  ibias vss vss sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XU2 d2  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 m=4  ad=0.29 as=0.29 pd=2.58  ps=2.58
 XS3 vbn c3 d3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3 d3  ibias vss vss sky130_fd_pr__nfet_01v8 w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU3 d3  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 m=8  ad=0.29 as=0.29 pd=2.58  ps=2.58
 XS4 vbn c4 d4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XU4 d4  ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XU4 d4  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 m=16 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XS5 vbn c5 d5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5 d5  ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-*   switches sized to drop under 10 mV at their bit current
+XU5 d5  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 m=32 ad=0.29 as=0.29 pd=2.58  ps=2.58
+*   switches sized to drop under 10 mV at their bit current. Every bit is
+*   built of the same 1/4 unit: as single devices of 1 to 32 um the bits sat
+*   in four model bins, and the steps into codes 16 and 32 were 2.1 and 2.4
+*   steps wide. The copies share one mismatch draw, which is common to the
+*   master and the filter.
+
+* buffer bleed
+XMBL vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58
+*   4 uA past the resistor, so the buffer's output device carries 4.2 to
+*   10.5 uA over the codes. At the 0.24 uA of code 0 alone its loop peaked
+*   by 11 dB.
 
 * V_B resistor
-XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=85
-*   28 kOhm: V_B = 0.2 V at 71.5 units
+XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=214.2
+*   69 kOhm: V_B = 0.24 V at code 32, 6.9 mV a step
 
 * vcm buffer
 * vbp follows vcm and sources the DAC current, so the replica follower works

@@ -299,15 +299,103 @@ inversion (XM1 1/4, XM2 4/4) raised V_B(85 C) / V_B(27 C) only from 1.16 to
 difference of a long and a short device gave the needed slope (V_B at code
 32 from 0.109 V to 0.245 V) and brought the code at ss, 1.7 V, 85 C back to
 48 (0.990 MHz), but it widened the spread across process, and ff, 1.9 V,
--40 C then railed at code 0 (1.235 MHz). It was reverted too. A fix needs a
-V_B that follows K_N over process as well as temperature, or a wider DAC
-range.
+-40 C then railed at code 0 (1.235 MHz). It was reverted too. The
+temperature drift is now covered by the trim range (note 2.26), and the
+three bias attempts are listed in the Claritytune Crossings Record.
 
-3. Open items
+2.26 The trim code railed at four crossings
+-------------------------------------------
+
+A sweep of the unit cell's small-signal Gm against V_B at the nine corners
+and crossings (plain ngspice decks on the cell, bias and DAC) showed that Gm
+follows V_B only as Gm = A + B V_B, with A about 15 uS at tt. The degenerated
+offset pair carries so little of the tail at the selected V_B that about
+half of Gm does not tune, so the 2.6:1 span of V_B (base of 40 units) gave
+only 1.5:1 in Gm, while the crossings ask for 2.1:1 at a fixed code. The
+code railed at 63 at ss, 85 C with high passives and at 0 at -40 C with low
+passives. The DAC now adds the binary currents to a base of 2 units and
+each unit is 2.5 times larger (V_B resistor 69 kOhm), so V_B spans 14 mV to
+0.45 V at tt. Because Gm moves little per unit at small V_B, one code is
+still 1.1% to 1.9% of Gm at every corner.
+
+2.27 Master output common mode off by 0.16 V
+--------------------------------------------
+
+With the wider trim range the search at ss, 1.7 V, -40 C with low passives
+decided every bit the same way and ended at code 0 (0.914 MHz). A probe of
+the calibration path showed the summing nodes at 0.93 to 1.15 V during
+integration. An operating point of one cell under its own CMFB put its
+output common mode at 1.139 V there, with the CMFB's error pair fully
+switched. The tail mirror's ratio moved from 3.44 to 3.74 over the corners,
+because a 17.5 um tail and a 5 um diode sit in different model bins, and
+the CMFB's controlled share (about 1.1 uA) could not make up the
+difference. The diode, the tail and the load diode's sink are now built of
+one 2.5/4 unit, and the tail has 8 units (20 uA), which also keeps the
+offset pair in range at ss, -40 C (Gm deviation 5.8% against 9.2% with 7
+units at the selected Gm). The new row master_common_mode holds the
+master's output common mode under its own CMFB within 1.2 to 1.4 V
+(``master_slave``).
+
+2.28 PMOS loads out of saturation at 1.7 V and 85 C
+----------------------------------------------------
+
+At ff, 1.7 V, 85 C with low passives the cell's node loss was 12.5% of Gm,
+because the loads had 0.383 V of saturation voltage against the 0.4 V left
+under the 1.3 V common mode, and the trimmed cutoff fell to 0.935 MHz. The
+loads are now 24/9 instead of 14/9, with their diode and the follower's
+source scaled to keep the currents, and the loss there is 4.3% with the 7
+unit tail and 6.2% with 8 units (``gm_cell`` at code 30). The noise at tt
+moved from 179.2 and 175.5 uVrms to the figures of the Claritytune README.
+
+2.29 The vcm buffer peaked at small DAC currents
+-------------------------------------------------
+
+With the common mode mended, the calibration path at the same crossing
+still found the master larger than the reference at code 4 and smaller at
+code 9 (integrator slope at a forced code). The DAC's vcm buffer sources
+the whole DAC current, which the smaller base cut to 0.2 uA at code 0, and
+its loop peaked by 10.8 dB at code 9 (``dac`` at that code), so V_B rang at
+every clock edge. A 4 uA bleed from the top of the V_B resistor keeps the
+buffer at 4.2 to 10.5 uA, and its peaking is under 1.1 dB at every code and
+corner tried. The integrator slope then rises monotonically with the code.
+
+3. Cutoff budget
+================
+
+The cutoff error budget of the Claritytune Architecture (section 7) was
+checked term by term at the three sign-off corners from the block benches of
+one ``signoff run`` of the filter's configuration (working tree after commit
+a209357, extracted core). A positive term raises the trimmed cutoff. The
+packet error raises the reference charge and so the selected Gm. A master
+under the slave by x% leaves the filter x% high. The node loss lowers the
+cutoff by about half its share of Gm. V_B against the DAC's I R is common to
+the master and the filter and cancels. The quantization is half of one code
+step in Gm at the selected code (plain-deck cell sweeps of the selected code and the next one), so it has no sign.
+The terms are listed in the following table, in percent.
+
+======================================  =======  =======  =======
+Term                                    tt       ss_cold  ff_hot
+======================================  =======  =======  =======
+Cs packet error (``integrator_cal``)    +0.42    +0.26    +0.48
+Master under slave (``master_slave``)   +0.05    +0.08    +0.05
+Node loss, half of ``gm_cell`` loss     -0.48    -0.46    -0.50
+V_B against I R (``dac``)               0        0        0
+Sum of the signed terms                 -0.01    -0.12    +0.03
+Quantization, half a step               0.81     0.67     0.93
+Trimmed cutoff error (``trimmed``)      -0.13    -0.89    +1.04
+Remainder                               -0.12    -0.77    +1.01
+======================================  =======  =======  =======
+
+The remainder at tt lies well within the half step. At ss_cold and ff_hot
+it exceeds the half step by 0.10% and 0.08%, which is what is left for the
+MIM share, the comparator and the terms that no bench prints on its own. The systematic terms sum to under 0.2%, well inside the 2% of the
+architecture, and the worst trimmed error over the corners and the ten
+mismatch samples is 3.6% (tt sample 1, 0.964 MHz).
+
+4. Open items
 =============
 
-The cutoff after trim is met at the three sign-off corners and in the ten
-mismatch samples on the extracted core. Several crossings still miss (note
-2.25 and the Claritytune Crossings Record). The model, its planted circuit
-fault and the datasheet are not built yet, and each stands in the pending
-list.
+The cutoff after trim, the crossings and the cutoff budget are recorded in
+the Claritytune README and the Claritytune Crossings Record. The model, its
+planted circuit fault and the datasheet are not built yet, and each stands
+in the pending list.

@@ -214,7 +214,58 @@ otherwise.
      - The CPU times of ``trimmed`` and ``whole`` at tt and of the whole
        signoff run, recorded in the README (section 3).
 
-5. Offset run
+5. Review of the crossings
+==========================
+
+``make crossings`` on the repaired design missed the cutoff at five of six
+crossings. The trim range, the cell's bias mirrors, its loads and the DAC's
+buffer were reviewed against those runs and against plain operating-point
+decks of the cell, the DAC and the calibration path at a forced code. The
+four cases below changed the DAC's span, which the architecture sets, so
+they were reviewed like the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Gm tunes only 1.5:1 over the 2.6:1 V_B span, because half of the
+       degenerated cell's Gm does not follow V_B. The code railed at 63
+       (0.812 MHz) at ss, 1.7 V, 85 C, high passives.
+     - breaks cutoff at crossings
+     - The DAC's base is 2 units and each unit is 2.5 times larger.
+     - ``make crossings`` (the Claritytune Crossings Record) and the cutoff
+       rows.
+   * - 15
+     - The cells' tail mirror used devices in two model bins, so the ratio
+       moved by 9% over the corners and the master's output common mode
+       fell to 1.14 V at ss, -40 C, low passives. The search ended at
+       code 0.
+     - breaks cutoff at crossings
+     - Every mirror device of the cell is one 2.5/4 unit, and the tail has
+       8 units.
+     - Row master_common_mode (``master_slave``) at every corner.
+   * - 16
+     - The PMOS loads left saturation at ff, 1.7 V, 85 C, and the node loss
+       reached 12.5% of Gm.
+     - breaks cutoff at crossings
+     - Loads of 24/9 instead of 14/9.
+     - ``gm_cell`` prints the loss at each corner, and ``make crossings``
+       runs it at that crossing.
+   * - 17
+     - The DAC's vcm buffer peaked by 10.8 dB at the small DAC currents of
+       low codes, so V_B rang and the search decided bits wrongly.
+     - breaks cutoff at crossings
+     - A 4 uA bleed past the V_B resistor.
+     - ``dac`` prints buffer_peak_db at code 32. The low codes are run by
+       ``trimmed`` at the crossings that select them.
+
+6. Offset run
 =============
 
 ``make offset-run`` copies the project, places a 6 mV source in series with

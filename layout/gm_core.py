@@ -38,7 +38,7 @@ GM_CELL = {
     "c":  "XLSP.XMC XLSP.XMD XMCA XMCB~ XLSN.XMD~ XLSN.XMC~",
     "q1": "XM5 XM1A XM2A XM4A XM3A XM6~",
     "q2": "XM3B XM4B XM2B XM1B",
-    "t":  "XLSP.XMS XMN2 XMB XMT XM7 XLSN.XMS~",
+    "t":  "XLSP.XMS XMN2A XMN2B XMBA XMBB XMTA XMTB XMTC XMTD XMTE XMTF XMTG XMTH XM7 XLSN.XMS~",
 }
 #   q1 and q2 hold the quad halves as a common-centroid array
 
