@@ -1,7 +1,7 @@
 * ============================================================================
 * trim_dac.sp   6-bit V_B current DAC with the shifter replica
 * ============================================================================
-* V_B = (2.4 + code) I_u R_vb across XRVB. The replica loop forces the replica
+* V_B = (0.5 + code) I_u R_vb across XRVB. The replica loop forces the replica
 * shifter to copy it and hands its currents to every shifter through pg/ns.
 * half = 1 removes half a unit from the base, so a search rounds the code.
 * The loop closes outside, pgo to pg, so a testbench can open it.
@@ -9,15 +9,12 @@
 .subckt trim_dac c0 c1 c2 c3 c4 c5 half ibias ns pgo pg vcm vdd vss
 
 * unit reference
-XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=34 l=4 ad=9.86 as=9.86 pd=68.58 ps=68.58
+XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=33.1 l=4 ad=9.6 as=9.6 pd=66.78 ps=66.78
 *   5 uA in, 0.1 uA in each 1/4 unit, whose model bin carries less per um
 
-* base of 1.9 units
-XMBASE vbn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
-*   a small base, because the cell's Gm has a large part that V_B does not
-*   tune and the search must span 6.7:1 in V_B over the crossings
-
-* half unit, on when half is low
+* half unit, on when half is low, and the only base
+* The cell's Gm has a large part that V_B does not tune, so the search must
+* span V_B down to nearly zero at -40 C with low passives.
 XHP halfb half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHN halfb half vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSH vbn halfb dh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -313,10 +313,10 @@ offset pair carries so little of the tail at the selected V_B that about
 half of Gm does not tune, so the 2.6:1 span of V_B (base of 40 units) gave
 only 1.5:1 in Gm, while the crossings ask for 2.1:1 at a fixed code. The
 code railed at 63 at ss, 85 C with high passives and at 0 at -40 C with low
-passives. The DAC now adds the binary currents to a base of 2 units and
-each unit is 2.5 times larger (V_B resistor 69 kOhm), so V_B spans 14 mV to
-0.45 V at tt. Because Gm moves little per unit at small V_B, one code is
-still 1.1% to 1.9% of Gm at every corner.
+passives. The DAC's base is now the half unit alone and each unit is 2.5
+times larger (V_B resistor 69 kOhm), so V_B spans 5 mV to 0.45 V at tt
+(``dac`` at codes 0 and 63). Because Gm moves little per unit at small V_B,
+one code is still 1.3% to 1.9% of Gm at the sign-off corners.
 
 2.27 Master output common mode off by 0.16 V
 --------------------------------------------
@@ -330,11 +330,22 @@ switched. The tail mirror's ratio moved from 3.44 to 3.74 over the corners,
 because a 17.5 um tail and a 5 um diode sit in different model bins, and
 the CMFB's controlled share (about 1.1 uA) could not make up the
 difference. The diode, the tail and the load diode's sink are now built of
-one 2.5/4 unit, and the tail has 8 units (20 uA), which also keeps the
-offset pair in range at ss, -40 C (Gm deviation 5.8% against 9.2% with 7
-units at the selected Gm). The new row master_common_mode holds the
-master's output common mode under its own CMFB within 1.2 to 1.4 V
-(``master_slave``).
+one 1.25/4 unit. The new row master_common_mode holds the master's output
+common mode under its own CMFB within 1.2 to 1.4 V (``master_slave``).
+
+The unit mirror took away the extra tail that ss, -40 C had drawn by
+accident, and the number of units sets a trade that the trimmed runs
+showed. With 7 units of 2.5/4 (17.5 uA) the Gm deviation at ss_cold was
+9.09%. With 8 units (20 uA) it was 5.28%, but the output noise at tt rose
+from 180 to 192 uVrms (27 C), both crossings at -40 C with low passives
+selected code 0 because the Gm left at V_B = 0 rose with the tail, and the
+node loss at ff, 1.7 V, 85 C rose to 6.2% (``trimmed`` on the extracted
+core and ``gm_cell``). A schematic ``.noise`` at tt put 44% of the noise
+power in the direct pair, whose gm grows with the tail while the
+calibration holds Gm, 18% in the loads and 11% in the shifters' sinks. The
+tail is now 15 units of 1.25/4 (18.75 uA), which gave 7.0% to 7.5% at the
+Gm that ss_cold selects and codes of about 3 and 7 at those two crossings
+(``gm_cell`` decks).
 
 2.28 PMOS loads out of saturation at 1.7 V and 85 C
 ----------------------------------------------------
@@ -342,10 +353,12 @@ master's output common mode under its own CMFB within 1.2 to 1.4 V
 At ff, 1.7 V, 85 C with low passives the cell's node loss was 12.5% of Gm,
 because the loads had 0.383 V of saturation voltage against the 0.4 V left
 under the 1.3 V common mode, and the trimmed cutoff fell to 0.935 MHz. The
-loads are now 24/9 instead of 14/9, with their diode and the follower's
-source scaled to keep the currents, and the loss there is 4.3% with the 7
-unit tail and 6.2% with 8 units (``gm_cell`` at code 30). The noise at tt
-moved from 179.2 and 175.5 uVrms to the figures of the Claritytune README.
+loads are now 30/9 instead of 14/9, with their diode and the follower's
+source scaled to keep the currents, and the loss there is 3.9% (``gm_cell``
+deck at code 23). The loads' noise share is their thermal noise, which
+grows only with the square root of their width, and 24/9 loads had moved
+the noise at tt and 27 C from 179.2 to 180.35 uVrms (``trimmed``, extracted
+core).
 
 2.29 The vcm buffer peaked at small DAC currents
 -------------------------------------------------
@@ -356,8 +369,20 @@ code 9 (integrator slope at a forced code). The DAC's vcm buffer sources
 the whole DAC current, which the smaller base cut to 0.2 uA at code 0, and
 its loop peaked by 10.8 dB at code 9 (``dac`` at that code), so V_B rang at
 every clock edge. A 4 uA bleed from the top of the V_B resistor keeps the
-buffer at 4.2 to 10.5 uA, and its peaking is under 1.1 dB at every code and
+buffer at 4 to 10.5 uA, and its peaking is under 1.1 dB at every code and
 corner tried. The integrator slope then rises monotonically with the code.
+
+2.30 The DAC's bits sat in four model bins
+------------------------------------------
+
+The first signoff run on the wider range put the codes at tt and ss_cold
+at 31 and the cutoff 2% low, and one mismatch sample fell to 0.944 MHz.
+The steps into codes 16 and 32 were 14.6 and 15.9 mV against 4.7 mV
+elsewhere (``dac`` at those codes), because the bit devices of 1 to 32 um
+sat in four model bins and the widest carried about 1.5 times more current
+per um. Every bit is now built of copies of one 1/4 unit, and the steps are
+equal within 0.1 mV. The copies share one mismatch draw, which is common
+to the master and the filter and cancels in the trim.
 
 3. Cutoff budget
 ================
@@ -390,7 +415,7 @@ The remainder at tt lies well within the half step. At ss_cold and ff_hot
 it exceeds the half step by 0.10% and 0.08%, which is what is left for the
 MIM share, the comparator and the terms that no bench prints on its own. The systematic terms sum to under 0.2%, well inside the 2% of the
 architecture, and the worst trimmed error over the corners and the ten
-mismatch samples is 3.6% (tt sample 1, 0.964 MHz).
+mismatch samples is 3.6% (tt sample 4, 0.964 MHz).
 
 4. Open items
 =============

@@ -14,7 +14,8 @@ reading it with the specification and the locked limits and working concrete
 cases through them at the worst corner. Each finding below came with a
 failing case. A second review of the architecture later added three more
 cases, which are listed in section 3, and a review of the first cut added
-five, which are listed in section 4. Figures in sections 2 and 3 are
+five, which are listed in section 4, and a review of the crossings added
+five, which are listed in section 5. Figures in sections 2 and 3 are
 schematic figures from the ``signoff run`` of commit 7020b23 unless they
 name another run.
 
@@ -66,8 +67,8 @@ fix that the architecture took and the test or run that covers each.
      - V_B follows 1/(K_N R) through a constant-gm bias, the span is 2.6:1,
        and the master runs half a unit low during the search.
      - ``trimmed`` prints the code, and ``make crossings`` records it at six
-       crossings (the Claritytune Crossings Record). Four crossings still
-       rail the code and stand in the pending list.
+       crossings (the Claritytune Crossings Record). The 2.6:1 span railed
+       the code at four crossings and was widened later (finding 14).
    * - 5
      - The noise budget left out flicker noise.
      - breaks noise
@@ -221,7 +222,7 @@ otherwise.
 crossings. The trim range, the cell's bias mirrors, its loads and the DAC's
 buffer were reviewed against those runs and against plain operating-point
 decks of the cell, the DAC and the calibration path at a forced code. The
-four cases below changed the DAC's span, which the architecture sets, so
+five cases below changed the DAC's span, which the architecture sets, so
 they were reviewed like the architecture.
 
 .. list-table::
@@ -247,14 +248,14 @@ they were reviewed like the architecture.
        fell to 1.14 V at ss, -40 C, low passives. The search ended at
        code 0.
      - breaks cutoff at crossings
-     - Every mirror device of the cell is one 2.5/4 unit, and the tail has
-       8 units.
+     - Every mirror device of the cell is one 1.25/4 unit, and the tail
+       has 15 of them.
      - Row master_common_mode (``master_slave``) at every corner.
    * - 16
      - The PMOS loads left saturation at ff, 1.7 V, 85 C, and the node loss
        reached 12.5% of Gm.
      - breaks cutoff at crossings
-     - Loads of 24/9 instead of 14/9.
+     - Loads of 30/9 instead of 14/9.
      - ``gm_cell`` prints the loss at each corner, and ``make crossings``
        runs it at that crossing.
    * - 17
@@ -264,6 +265,14 @@ they were reviewed like the architecture.
      - A 4 uA bleed past the V_B resistor.
      - ``dac`` prints buffer_peak_db at code 32. The low codes are run by
        ``trimmed`` at the crossings that select them.
+   * - 18
+     - The DAC's bit devices of 1 to 32 um sat in four model bins, so the
+       steps into codes 16 and 32 were 2.1 and 2.4 steps wide, and the
+       search at tt and ss_cold stopped at 31 with the cutoff 2% low.
+     - risks cutoff
+     - Every bit is built of copies of one 1/4 unit.
+     - The cutoff and cutoff_mismatch rows, whose codes at tt lie around
+       the step into 32.
 
 6. Offset run
 =============
