@@ -55,12 +55,12 @@ XCn11 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 * Matches the ADC, gate and wire share of C1 and C2, which the MIM corner
 * does not move, so Cs / sqrt(C1 C2) holds over the MIM corner. The gate
 * sits on the top plate and the channel on the bottom plate, in an isolated
-* p-well like the followers. About 1.48 pF, 25% of Cs, which also counts the
-* extracted wiring of n1 and n2 (120 fF and 145 fF per side).
-XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=14.3 l=8 ad=4.15 as=4.15 pd=29.18 ps=29.18
-XMCp2 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=14.3 l=8 ad=4.15 as=4.15 pd=29.18 ps=29.18
-XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=14.3 l=8 ad=4.15 as=4.15 pd=29.18 ps=29.18
-XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=14.3 l=8 ad=4.15 as=4.15 pd=29.18 ps=29.18
+* p-well like the followers. About 1.8 pF, 29% of Cs, which also counts the
+* extracted wiring of n1 and n2 (220 fF and 250 fF per side).
+XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=16.2 l=8 ad=4.7 as=4.7 pd=32.98 ps=32.98
+XMCp2 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=16.2 l=8 ad=4.7 as=4.7 pd=32.98 ps=32.98
+XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=16.2 l=8 ad=4.7 as=4.7 pd=32.98 ps=32.98
+XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=16.2 l=8 ad=4.7 as=4.7 pd=32.98 ps=32.98
 
 * ----------------------------------------------------------------------------
 * Bottom-plate followers
