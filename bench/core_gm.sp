@@ -7,7 +7,7 @@ core_gm testbench: Gm curve of each transconductor in the drawn core
 * sweep of n2 gives G3a at n1 and G3b at n2. G3b loads n2 with its own
 * output, so its curve also carries the output conductance of G2 and G3b.
 
-.param code=29
+.param code=33
 .param vcm_in=1.3
 .param vref=0.1
 
@@ -54,10 +54,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* The search selected 23 at ff_hot, 30 at tt and 35 at ss_cold, and 29 to
-* 34 in the mismatch samples at tt (trimmed bench on the extracted core),
+* The search selected 26 at ff_hot, 33 at tt and 39 at ss_cold, and 32 to
+* 36 in the mismatch samples at tt (trimmed bench on the extracted core),
 * and the sweep spans that range.
-foreach trim 23 29 35
+foreach trim 26 33 39
   alterparam code=$trim
   reset
 

@@ -12,10 +12,13 @@ Claritytune Crossings Record
 ``make crossings`` runs each block's shortest bench and the trimmed filter
 at six crossings of the specification's ranges, defined in
 ``bench/crossings.toml``. The figures below come from one ``make
-crossings`` on the working tree of commit 4d7638d (19 min 21 s of wall time
-on 8 cores). They were copied from ``build/crossings/NAME.log``. The four
-filter transconductors and their CMFB blocks ran extracted (capacitance
-only) and every other block from its schematic.
+crossings`` on the working tree of commit 0adae06 (about 31 minutes of wall
+time on 8 cores). They were copied from ``build/crossings/NAME.log``. The
+four filter transconductors and their CMFB blocks ran extracted (capacitance
+only) and every other block from its schematic. The MOS share of Cs was
+raised by 3.5% after this run (Claritytune Design Notes, note 2.31), which
+moves every trimmed cutoff up by about that much. The crossings were not
+run again after that change.
 
 The crossings are listed in the following table.
 
@@ -35,48 +38,60 @@ x_ff_high_passives            ff       1.9 V   85 C    high      high
 
 The selected code and the trimmed figures are listed in the following
 table. The code must stay within 2 to 61 and the cutoff within 0.95 to
-1.05 MHz.
+1.05 MHz. The noise is printed for reference, since the specification
+states it at typical process only.
 
 ============================  ====  ==========  ==========  ===========  =========
 Crossing                      Code  f3dB (MHz)  Gm dev (%)  Noise (uV)   Result
 ============================  ====  ==========  ==========  ===========  =========
-x_ss_cold                     39    0.977       6.24        146.6        met
-x_ss_hot                      63    0.812       0.86        171.5        missed
-x_ff_hot_low_supply           38    0.935       1.06        173.4        missed
-x_ff_cold                     0     1.104       3.04        219.5        missed
-x_ss_low_passives             0     1.094       1.61        221.0        missed
-x_ff_high_passives            63    0.873       2.34        171.5        missed
+x_ss_cold                     37    0.979       6.86        144.4        met
+x_ss_hot                      55    0.968       4.08        146.9        met
+x_ff_hot_low_supply           25    0.951       1.03        217.6        met
+x_ff_cold                     7     1.002       1.93        259.6        met
+x_ss_low_passives             10    0.985       0.71        259.5        met
+x_ff_high_passives            41    0.989       4.36        150.7        met
 ============================  ====  ==========  ==========  ===========  =========
 
-Four crossings rail the code. V_B rises 1.42 times from -40 C to 85 C while
-1/K_N of the cells rises about 2.06 times, and V_B follows R only as about
-R^-0.6, so the code climbs at hot with high passives and falls to 0 at cold
-with low passives (Claritytune Design Notes, note 2.25). At
-x_ff_hot_low_supply the code is inside its range, but the cell's node loss
-is 12.7% of Gm (``gm_cell``), because the PMOS loads leave saturation at
-1.7 V and 85 C on ff, and the filter's nodes lose what the master at its
-virtual ground does not. These misses stand in the pending list.
+Every crossing now meets the cutoff within the code range. The run of
+commit 4d7638d had railed the code at four crossings and missed the cutoff
+at five, and the changes that closed them are notes 2.26 to 2.30 of the
+Claritytune Design Notes. In this run the narrowest margin was
+x_ff_hot_low_supply, where the node loss of 3.2% lowers the cutoff that the
+master at its virtual ground does not see. With the later MOS share step the
+highest cutoffs (x_ff_cold, x_ff_high_passives and x_ss_low_passives) move
+to about 1.02 to 1.04 MHz, which is an estimate, not a run.
+
+Before the trim range was widened, four changes to the bias were tried on
+plain ngspice decks of the cell with the bias and the DAC, and none was
+kept. A bias core in stronger inversion (1/4 and 4/4) and a constant-gm
+core on the threshold difference of a long and a short device are described
+in note 2.25. A core with the body of its degenerated device on its source
+left the spread of Gm over C at a fixed code at 2.15:1, and a core at the
+current density of the direct pair (1.5/4 and 6/4) raised the rise of V_B
+from -40 C to 85 C only from 1.44 to 1.54 times and left the spread at
+2.22:1, against 2.14:1 for the bias that was kept.
 
 3. Block benches
 ================
 
 The block figures are listed in the following table. The project's rows
-are a guide here, since they are held at the sign-off corners
-only.
+are a guide here, since they are held at the sign-off corners only.
 
-====================  ======  ======  ======  ======  ======  ======  ======  ======  =====
-Crossing              Gm dev  loss    sat.    V_B     gm      CMFB    shift.  integ.  start
-                      (%)     (%)     (mV)    err.%   ratio%  PM      PM      PM      (us)
-====================  ======  ======  ======  ======  ======  ======  ======  ======  =====
-x_ss_cold             5.80    0.89    140.8   0.79    -0.07   97.4    70.7    69.5    0.96
-x_ss_hot              0.81    4.38    131.3   0.42    -0.18   102.1   66.5    71.3    1.02
-x_ff_hot_low_supply   1.02    12.67   125.6   0.44    -0.45   127.7   57.8    58.3    0.87
-x_ff_cold             2.79    0.55    175.3   0.32    -0.04   89.6    62.7    61.9    0.83
-x_ss_low_passives     1.48    1.69    151.9   0.83    -0.17   118.6   63.4    60.1    0.82
-x_ff_high_passives    0.37    0.77    200.1   0.01    -0.03   89.9    66.5    71.8    1.05
-====================  ======  ======  ======  ======  ======  ======  ======  ======  =====
+====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
+Crossing              Gm dev  loss    sat.    V_B     gm      master  CMFB    shift.  integ.  start
+                      (%)     (%)     (mV)    err.%   ratio%  cm (V)  PM      PM      PM      (us)
+====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
+x_ss_cold             5.89    0.89    141.2   0.83    -0.07   1.285   91.1    69.0    69.5    0.96
+x_ss_hot              0.85    2.03    130.2   0.38    -0.09   1.307   98.0    65.9    71.3    1.02
+x_ff_hot_low_supply   0.52    3.23    124.4   0.25    -0.14   1.338   116.6   62.0    58.3    0.87
+x_ff_cold             4.33    0.60    175.5   0.19    -0.05   1.314   88.6    65.1    61.9    0.83
+x_ss_low_passives     1.53    1.24    152.3   0.86    -0.16   1.278   93.4    61.4    60.1    0.82
+x_ff_high_passives    0.92    0.74    198.1   -0.05   -0.03   1.336   90.6    69.5    71.8    1.05
+====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
 
 The Cs packet error of ``integrator_cal`` was 0.26%, 0.26%, 0.50%, 0.52%,
-0.50% and 0.23% in the order of the table, so it exceeds 0.5% at x_ff_cold.
-Its offset shift stayed between 0.26% and 0.30%. The node common mode was
-1.300 V at every crossing.
+0.50% and 0.23% in the order of the table, so it exceeds 0.5% at x_ff_cold,
+which stands in the pending list. Its offset shift stayed between 0.26% and
+0.30%. The node common mode was 1.300 V at every crossing. The ``gm_cell``
+bench runs at code 32, so its Gm deviation differs from the trimmed figure
+at the selected code.

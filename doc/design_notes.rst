@@ -384,38 +384,59 @@ per um. Every bit is now built of copies of one 1/4 unit, and the steps are
 equal within 0.1 mV. The copies share one mismatch draw, which is common
 to the master and the filter and cancels in the trim.
 
+2.31 The longer core added wiring to the filter nodes
+-----------------------------------------------------
+
+With the 30/9 loads and the 15-unit tails the drawn core grew from 420 to
+585 um, and its extracted wiring on the filter nodes grew from 119 to 215 fF
+(n1p) and from 134 to 234 fF (outp), with 15 to 25 fF more of load
+junctions. The clean-clone CI run of commit 0adae06 then put the trimmed
+cutoff at 0.975, 0.979 and 0.981 MHz (tt, ss_cold, ff_hot) and two of ten
+mismatch samples under 0.95 MHz (0.928 and 0.943). The added non-MIM
+capacitance raises sqrt(C1 C2) by about 3.5% (C1 about 5.4 pF and C2 about
+2.6 pF per side), and the MOS share of Cs, which matches that share over
+the MIM corner, was raised by the same 0.21 pF (two 16.2/8 devices a side
+instead of two 14.3/8). This step follows from the extracted capacitance,
+not from the trimmed cutoff.
+
 3. Cutoff budget
 ================
 
 The cutoff error budget of the Claritytune Architecture (section 7) was
 checked term by term at the three sign-off corners from the block benches of
-one ``signoff run`` of the filter's configuration (working tree after commit
-a209357, extracted core). A positive term raises the trimmed cutoff. The
-packet error raises the reference charge and so the selected Gm. A master
-under the slave by x% leaves the filter x% high. The node loss lowers the
-cutoff by about half its share of Gm. V_B against the DAC's I R is common to
-the master and the filter and cancels. The quantization is half of one code
-step in Gm at the selected code (plain-deck cell sweeps of the selected code and the next one), so it has no sign.
-The terms are listed in the following table, in percent.
+the filter's ``signoff run`` in the clean-clone CI run of commit efd8a09
+(extracted core). A positive term raises the trimmed cutoff. The packet
+error raises the reference charge and so the selected Gm. A master under
+the slave by x% leaves the filter x% high. The node loss lowers the cutoff
+by about half its share of Gm. V_B against the DAC's I R is common to the
+master and the filter and cancels. The quantization is half of one code
+step in Gm at the selected code (plain-deck cell sweeps of the selected
+code and the next one), so it has no sign. The terms are listed in the
+following table, in percent.
 
 ======================================  =======  =======  =======
 Term                                    tt       ss_cold  ff_hot
 ======================================  =======  =======  =======
-Cs packet error (``integrator_cal``)    +0.42    +0.26    +0.48
-Master under slave (``master_slave``)   +0.05    +0.08    +0.05
-Node loss, half of ``gm_cell`` loss     -0.48    -0.46    -0.50
+Cs packet error (``integrator_cal``)    +0.40    +0.21    +0.47
+Master under slave (``master_slave``)   +0.05    +0.07    +0.04
+Node loss, half of ``gm_cell`` loss     -0.46    -0.44    -0.48
 V_B against I R (``dac``)               0        0        0
-Sum of the signed terms                 -0.01    -0.12    +0.03
-Quantization, half a step               0.81     0.67     0.93
-Trimmed cutoff error (``trimmed``)      -0.13    -0.89    +1.04
-Remainder                               -0.12    -0.77    +1.01
+Sum of the signed terms                 -0.01    -0.16    +0.03
+Quantization, half a step               0.88     0.69     1.04
+Trimmed cutoff error (``trimmed``)      +1.15    +0.87    +2.32
+Remainder                               +1.16    +1.03    +2.29
 ======================================  =======  =======  =======
 
-The remainder at tt lies well within the half step. At ss_cold and ff_hot
-it exceeds the half step by 0.10% and 0.08%, which is what is left for the
-MIM share, the comparator and the terms that no bench prints on its own. The systematic terms sum to under 0.2%, well inside the 2% of the
-architecture, and the worst trimmed error over the corners and the ten
-mismatch samples is 3.6% (tt sample 4, 0.964 MHz).
+The remainders exceed the half step by 0.28%, 0.34% and 1.25%. A common
+part of about +1% is the MOS share step of note 2.31, which was computed
+from estimated totals of C1 and C2 and came out about 1% larger than the
+trimmed cutoffs ask for. The further 1% at ff_hot is the MIM share term:
+at the low MIM corner the MOS share, now 29% of Cs, weighs more in Cs than
+the non-MIM share weighs in C1 and C2. The systematic terms that the
+benches print sum to under 0.2%, the worst trimmed error at the sign-off
+corners is 2.3% (ff_hot), and over the ten mismatch samples it is 2.9%
+(1.029 MHz). The MOS share was not trimmed back to the cutoff, since that
+would centre the cutoff by a capacitor rather than by its cause.
 
 4. Open items
 =============

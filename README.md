@@ -41,33 +41,31 @@ calibration blocks down, and the filter runs unclocked.
 The rows of the specification and of the project are listed in the
 following table at each corner: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C). The figures
-come from `bash .ci/run` on a clean clone of commit 4555241, whose two
-`signoff run`s ended `SIGNOFF OPEN` (filter, only model_agreement open) and
-`SIGNOFF PASS` (drawn core). In the source column, "extracted core" means
-that the four filter transconductors and their CMFB blocks ran from the
-netlist extracted from the layout (capacitance only) and every other block
-from its schematic, and "schematic" means schematic netlists with junction
-areas and estimated wire loads. signoff prints such mixed runs as met on
-the schematic. The core configuration's row comes from its own `signoff
-run` after the bench's codes were set to 37, 41 and 45 (SIGNOFF PASS on the
-working tree that followed commit 4555241). No figure comes from the model,
-which is not built yet.
+come from `bash .ci/run` on a clean clone, whose filter `signoff run`
+(commit efd8a09) ended `SIGNOFF OPEN` with only model_agreement open, and
+whose core `signoff run` (commit CORECOMMIT, after the core bench's codes
+followed the selected codes) ended `SIGNOFF PASS`. In the source column, "extracted core" means that the
+four filter transconductors and their CMFB blocks ran from the netlist
+extracted from the layout (capacitance only) and every other block from its
+schematic, and "schematic" means schematic netlists with junction areas and
+estimated wire loads. signoff prints such mixed runs as met on the
+schematic. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| cutoff after trim | 0.95 to 1.05 MHz | 1.0101 (code 45) | 0.9767 (code 39) | 1.0069 (code 37) | extracted core | met |
-| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9932 to 1.0299 (codes 42 to 52) | | | extracted core | met |
-| Gm deviation over +/-150 mV, at the selected code | at most 10% | 0.40% | 6.24% | 1.34% | extracted core | met |
-| Gm deviation of the drawn core, worst cell at codes 37, 41 and 45 (core configuration) | at most 10% | 0.52% | 7.25% | 1.99% | extracted | met |
-| HD3, 100 kHz at 200 mVpp | at most -40 dBc | -78.4 dBc | -62.1 dBc | -67.2 dBc | extracted core with the Verilator model | met |
-| output noise, 1 kHz to 1 MHz | at most 200 uVrms | 179.2 (27 C), 175.5 (85 C) | | | extracted core, .noise estimate | met |
-| output noise, stretch | at most 150 uVrms | 179.2 | | | extracted core, .noise estimate | missed (stretch) |
-| supply current | at most 650 uA | 444.5 uA (calibration window) | | | extracted core | met |
+| cutoff after trim | 0.95 to 1.05 MHz | 1.0115 (code 33) | 1.0087 (code 39) | 1.0232 (code 26) | extracted core | met |
+| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9905 to 1.0293 (codes 32 to 36) | | | extracted core | met |
+| Gm deviation over +/-150 mV, at the selected code | at most 10% | 0.32% | 7.37% | 1.32% | extracted core | met |
+| Gm deviation of the drawn core, worst cell at codes 26, 33 and 39 (core configuration) | at most 10% | 0.54% | 5.19% | 1.51% | extracted | met |
+| HD3, 100 kHz at 200 mVpp | at most -40 dBc | -86.8 dBc | -61.2 dBc | -74.8 dBc | extracted core with the Verilator model | met |
+| output noise, 1 kHz to 1 MHz | at most 200 uVrms | 180.6 (27 C), 178.2 (85 C) | | | extracted core, .noise estimate | met |
+| output noise, stretch | at most 150 uVrms | 180.6 | | | extracted core, .noise estimate | missed (stretch) |
+| supply current | at most 650 uA | 446.5 uA (calibration window) | | | extracted core | met |
 | calibration time | at most 25 us | 22.0 us | 22.0 us | 22.0 us | extracted core with the Verilator model | met |
-| whole circuit passes the tone | -1 to 1 dB | -0.17 dB | -0.10 dB | -0.32 dB | extracted core with the Verilator model | met |
-| CMFB phase margin | at least 45 deg | 92.9 | 97.4 | 97.1 | schematic | met |
-| shifter replica loop phase margin | at least 45 deg | 64.0 | 70.7 | 57.5 | schematic | met |
-| integrator loop phase margin | at least 45 deg | 66.1 | 69.5 | 59.1 | schematic | met |
+| whole circuit passes the tone | -1 to 1 dB | -0.17 dB | -0.14 dB | -0.19 dB | extracted core with the Verilator model | met |
+| CMFB phase margin | at least 45 deg | 91.7 | 91.1 | 98.0 | schematic | met |
+| shifter replica loop phase margin | at least 45 deg | 65.0 | 69.0 | 61.9 | schematic | met |
+| integrator loop phase margin | at least 45 deg | 66.2 | 69.6 | 59.2 | schematic | met |
 | bias start-up | at most 3 us | 0.95 us | 0.96 us | 0.91 us | schematic | met |
 | model HD3 against transistors | at most 3 dB | | | | model | pending, not built |
 | search bench failures | 0 | 0 | | | RTL in Verilator | met |
@@ -75,26 +73,26 @@ which is not built yet.
 | setup and hold slack, routed search | at least 0 ns | 194.4 ns, 0.208 ns | | | OpenROAD, slow and fast, 5% derate | met |
 | route and antenna violations | 0 | 0 | | | OpenROAD | met |
 | integrator threshold shift for a 5 mV OTA offset (project) | at most 0.5% | 0.28% | | | schematic | met |
-| Cs packet error (project) | within 0.5% | 0.42% | 0.26% | 0.48% | schematic | met |
-| master against filter cell Gm, code 32 (project) | within 1% | -0.05% | -0.07% | -0.05% | schematic | met |
-| V_B against the DAC's I R, code 32 (project) | within 2% | 0.35% | 0.79% | 0.17% | schematic | met |
-| quad saturation margin, input 1.2 to 1.4 V (project) | at least 100 mV | 180 mV | 141 mV | 228 mV | schematic | met |
+| Cs packet error (project) | within 0.5% | 0.40% | 0.21% | 0.47% | schematic | met |
+| master against filter cell Gm, code 32 (project) | within 1% | -0.05% | -0.07% | -0.04% | schematic | met |
+| master output common mode under its own CMFB (project) | 1.2 to 1.4 V | 1.311 V | 1.285 V | 1.379 V | schematic | met |
+| V_B against the DAC's I R, code 32 (project) | within 2% | 0.27% | 0.83% | 0.07% | schematic | met |
+| quad saturation margin, input 1.2 to 1.4 V (project) | at least 100 mV | 179 mV | 141 mV | 227 mV | schematic | met |
 | node common mode vcm (project) | 1.28 to 1.32 V | 1.300 V | 1.300 V | 1.300 V | schematic | met |
 
 The drawn core passes Magic DRC, KLayout DRC and netgen LVS, and the
 planted layout fault is caught by LVS. The crossings of the specification's
-ranges are recorded in doc/crossings.rst, where several still miss the
-cutoff (section 1.1).
+ranges are recorded in doc/crossings.rst, where every crossing meets the
+cutoff with its code inside 2 to 61.
 
-![Drawn gm_core, 420 x 103 um (written by layout/plot_gm_core.py from the GDS that layout/gm_core.py draws)](doc/gm_core_layout.png)
+![Drawn gm_core, 585 x 99 um (written by layout/plot_gm_core.py from the GDS that layout/gm_core.py draws)](doc/gm_core_layout.png)
 
 ### 1.1 Open items
 
-The cutoff drifts with temperature more than the trim range covers at some
-crossings, because V_B rises 1.42 times from -40 to 85 C while 1/K_N of the
-cells rises about 2.06 times. The model, the planted circuit fault that
-moves a model figure and the datasheet are not built yet. Each stands in
-`signoff/pending` or in doc/crossings.rst with its figure.
+The model, the planted circuit fault that moves a model figure and the
+datasheet are not built yet. The Cs packet error is 0.52% at ff, 1.9 V,
+-40 C with low passives, over the 0.5% that the project's row holds at the
+sign-off corners. Each stands in `signoff/pending` with its figure.
 
 ## 2. Using the IP
 
@@ -149,15 +147,16 @@ the following table.
 | cmfb_loop, shifter_loop, integrator_loop | deck: loop gain by double injection | pm_deg, ugf_mhz |
 | startup | deck: bias on a 10 us and a 0.1 us supply ramp | settle_us |
 | gm_cell | deck: one cell at code 32, input common mode 1.2 to 1.4 V | gm_us, gm_dev_pct, loss_pct, sat_margin_mv |
-| dac | deck: V_B of the loaded filter DAC at code 32 against its I R | vb_error_pct, vcm_v |
-| master_slave | deck: master Gm at the reference common mode against a filter cell at vcm | gm_ratio_pct |
+| dac | deck: V_B of the loaded filter DAC at code 32 against its I R, and the peaking of its vcm buffer | vb_error_pct, vcm_v, buffer_peak_db |
+| master_slave | deck: master Gm at the reference common mode against a filter cell at vcm, and a master's output common mode under its own CMFB | gm_ratio_pct, master_cm_v |
 | integrator_cal | deck: one bit of the integrator, Cs packet and a 5 mV OTA offset planted in a copy | packet_error_pct, offset_shift_pct |
-| core_gm | deck, core configuration: every extracted core transconductor at codes 37, 41 and 45 | gm_dev_pct |
+| core_gm | deck, core configuration: every extracted core transconductor at codes 26, 33 and 39 | gm_dev_pct |
 | logic | command, no corners: Verilator search bench and Icarus reset test | failures, unknown_outputs |
 | flow | command, no corners: OpenROAD on sky130_fd_sc_hd, slow and fast with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 The project's own rows are vcm_level (1.28 to 1.32 V), quad_saturation_margin
 (at least 100 mV), dac_vb_error (within 2%), gm_ratio (within 1%),
+master_common_mode (1.2 to 1.4 V),
 integrator_packet_error (within 0.5%) and integrator_offset_shift (at most
 0.5%). The planted faults are `search_without_half_step` (logic bench),
 `replica_on_supply` (dac_vb_error) and `core_dummy_gate_floating` (LVS of
