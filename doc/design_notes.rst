@@ -301,7 +301,7 @@ difference of a long and a short device gave the needed slope (V_B at code
 48 (0.990 MHz), but it widened the spread across process, and ff, 1.9 V,
 -40 C then railed at code 0 (1.235 MHz). It was reverted too. The
 temperature drift is now covered by the trim range (note 2.26), and the
-three bias attempts are listed in the Claritytune Crossings Record.
+bias attempts are listed in the Claritytune Crossings Record.
 
 2.26 The trim code railed at four crossings
 -------------------------------------------

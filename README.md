@@ -41,10 +41,9 @@ calibration blocks down, and the filter runs unclocked.
 The rows of the specification and of the project are listed in the
 following table at each corner: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C). The figures
-come from `bash .ci/run` on a clean clone, whose filter `signoff run`
-(commit efd8a09) ended `SIGNOFF OPEN` with only model_agreement open, and
-whose core `signoff run` (commit CORECOMMIT, after the core bench's codes
-followed the selected codes) ended `SIGNOFF PASS`. In the source column, "extracted core" means that the
+come from `bash .ci/run` on a clean clone of commit 60408fa, whose two
+`signoff run`s ended `SIGNOFF OPEN` (filter, only model_agreement open) and
+`SIGNOFF PASS` (drawn core). In the source column, "extracted core" means that the
 four filter transconductors and their CMFB blocks ran from the netlist
 extracted from the layout (capacitance only) and every other block from its
 schematic, and "schematic" means schematic netlists with junction areas and
@@ -56,7 +55,7 @@ schematic. No figure comes from the model, which is not built yet.
 | cutoff after trim | 0.95 to 1.05 MHz | 1.0115 (code 33) | 1.0087 (code 39) | 1.0232 (code 26) | extracted core | met |
 | cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9905 to 1.0293 (codes 32 to 36) | | | extracted core | met |
 | Gm deviation over +/-150 mV, at the selected code | at most 10% | 0.32% | 7.37% | 1.32% | extracted core | met |
-| Gm deviation of the drawn core, worst cell at codes 26, 33 and 39 (core configuration) | at most 10% | 0.54% | 5.19% | 1.51% | extracted | met |
+| Gm deviation of the drawn core, worst cell at codes 26, 33 and 39 (core configuration) | at most 10% | 1.65% | 7.29% | 1.48% | extracted | met |
 | HD3, 100 kHz at 200 mVpp | at most -40 dBc | -86.8 dBc | -61.2 dBc | -74.8 dBc | extracted core with the Verilator model | met |
 | output noise, 1 kHz to 1 MHz | at most 200 uVrms | 180.6 (27 C), 178.2 (85 C) | | | extracted core, .noise estimate | met |
 | output noise, stretch | at most 150 uVrms | 180.6 | | | extracted core, .noise estimate | missed (stretch) |
@@ -163,12 +162,12 @@ integrator_packet_error (within 0.5%) and integrator_offset_shift (at most
 the core). The output noise is an estimate from `.noise` on the filter path
 with the clock stopped, because ngspice has no periodic noise analysis.
 
-One calibration transient at tt took 157 s of transient analysis (27,391
-time points) in `trimmed` and the whole bench at tt 301 s, against 9 to 16
-minutes for one calibration of the first cut (signoff run of commit
-4555241). The clean-clone `bash .ci/run` of that commit took 14 min 35 s of
-wall time and 70 minutes of user CPU time on 8 cores, of which the filter's
-`signoff run` took about 8 minutes and the core's about 6.
+One calibration transient at tt took 169 s of transient analysis (27,276
+time points) in `trimmed` and the whole bench at tt 309 s, against 9 to 16
+minutes for one calibration of the first cut. The clean-clone `bash
+.ci/run` of commit 60408fa took 19 min 49 s of wall time and 86 minutes of
+user CPU time on 8 cores. The rows of the filter's `signoff run` took 552 s
+of it and those of the core's 578 s.
 
 ## 4. Repository
 
