@@ -17,8 +17,10 @@ time on 8 cores). They were copied from ``build/crossings/NAME.log``. The
 four filter transconductors and their CMFB blocks ran extracted (capacitance
 only) and every other block from its schematic. The MOS share of Cs was
 raised by 3.5% after this run (Claritytune Design Notes, note 2.31), which
-moves every trimmed cutoff up by about that much. The crossings were not
-run again after that change.
+moves every trimmed cutoff up by about that much. The trimmed bench alone
+was then run again at the six crossings on commit 60408fa (``signoff sim
+bench/crossings.toml trimmed``), and its figures are in the second table of
+section 2. The block benches were not run again.
 
 The crossings are listed in the following table.
 
@@ -52,14 +54,27 @@ x_ss_low_passives             10    0.985       0.71        259.5        met
 x_ff_high_passives            41    0.989       4.36        150.7        met
 ============================  ====  ==========  ==========  ===========  =========
 
-Every crossing now meets the cutoff within the code range. The run of
-commit 4d7638d had railed the code at four crossings and missed the cutoff
-at five, and the changes that closed them are notes 2.26 to 2.30 of the
-Claritytune Design Notes. In this run the narrowest margin was
-x_ff_hot_low_supply, where the node loss of 3.2% lowers the cutoff that the
-master at its virtual ground does not see. With the later MOS share step the
-highest cutoffs (x_ff_cold, x_ff_high_passives and x_ss_low_passives) move
-to about 1.02 to 1.04 MHz, which is an estimate, not a run.
+The trimmed bench on commit 60408fa, with the larger MOS share of Cs, gave
+the figures in the following table.
+
+============================  ====  ==========  ==========  ===========  =========
+Crossing                      Code  f3dB (MHz)  Gm dev (%)  Noise (uV)   Result
+============================  ====  ==========  ==========  ===========  =========
+x_ss_cold                     39    1.009       7.37        138.7        met
+x_ss_hot                      57    0.993       4.54        142.3        met
+x_ff_hot_low_supply           26    0.971       1.05        211.4        met
+x_ff_cold                     10    1.048       2.38        236.6        met
+x_ss_low_passives             14    1.025       1.30        238.5        met
+x_ff_high_passives            43    1.021       4.97        144.6        met
+============================  ====  ==========  ==========  ===========  =========
+
+Every crossing meets the cutoff within the code range in both runs. The run
+of commit 4d7638d had railed the code at four crossings and missed the
+cutoff at five, and the changes that closed them are notes 2.26 to 2.31 of
+the Claritytune Design Notes. The narrowest margin is now x_ff_cold at
+1.048 MHz, where the MOS share step of note 2.31, about 1% more than the
+trimmed cutoffs ask for, adds to the low MIM corner. x_ss_hot selects code
+57 of the 61 allowed.
 
 Before the trim range was widened, four changes to the bias were tried on
 plain ngspice decks of the cell with the bias and the DAC, and none was
