@@ -91,7 +91,9 @@ cutoff with its code inside 2 to 61.
 The model, the planted circuit fault that moves a model figure and the
 datasheet are not built yet. The Cs packet error is 0.52% at ff, 1.9 V,
 -40 C with low passives, over the 0.5% that the project's row holds at the
-sign-off corners. Each stands in `signoff/pending` with its figure.
+sign-off corners. Each stands in `signoff/pending` with its figure. The
+narrowest cutoff margin among the crossings is 1.048 MHz at ff, 1.9 V,
+-40 C with low passives (doc/crossings.rst).
 
 ## 2. Using the IP
 
