@@ -41,9 +41,9 @@ XU5 d5  ibias vss vss sky130_fd_pr__nfet_01v8 w=1  l=4 m=32 ad=0.29 as=0.29 pd=2
 
 * buffer bleed
 XMBL vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58
-*   4 uA past the resistor, so the buffer's output device carries 4.2 to
-*   10.5 uA over the codes. At the 0.24 uA of code 0 alone its loop peaked
-*   by 11 dB.
+*   4 uA past the resistor, so the buffer's output device carries 4 to
+*   10.4 uA over the codes. With the DAC current alone its loop peaked by
+*   11 dB at code 9.
 
 * V_B resistor
 XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=214.2
