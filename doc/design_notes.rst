@@ -380,9 +380,9 @@ at 31 and the cutoff 2% low, and one mismatch sample fell to 0.944 MHz.
 The steps into codes 16 and 32 were 14.6 and 15.9 mV against 4.7 mV
 elsewhere (``dac`` at those codes), because the bit devices of 1 to 32 um
 sat in four model bins and the widest carried about 1.5 times more current
-per um. Every bit is now built of copies of one 1/4 unit, and the steps are
-equal within 0.1 mV. The copies share one mismatch draw, which is common
-to the master and the filter and cancels in the trim.
+per um. Every bit is now built of repeated instances of one 1/4 unit, and
+the steps are equal within 0.1 mV. The DAC is common to the master and the
+filter, so its mismatch cancels in the trim.
 
 2.31 The longer core added wiring to the filter nodes
 -----------------------------------------------------
