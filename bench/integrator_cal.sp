@@ -200,6 +200,9 @@ let cs_pf = {$balanced_plot}.cs_pf
 print dout_pos_mv dout_zero_mv dout_neg_mv threshold_pct
 print packet_error_pct packet_zero_pct packet_pos_pct packet_neg_pct
 print cs_pct mim_pct ref_pct master_pct idd_ua cs_pf
+* the stand-in's Gm is fclk times this Cs, the reference of threshold_pct
+let standin_cs_pf = 1e12*$&cs_side
+print standin_cs_pf
 set nominal_plot = $curplot
 
 * ---- 5 mV planted OTA offset ----

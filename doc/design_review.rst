@@ -282,3 +282,49 @@ one input device of the StrongARM (the 3-sigma budget) and runs ``trimmed``
 at tt. The search still selected code 44 and the cutoff stayed at
 0.993 MHz, the same code and cutoff as without the offset (``make
 offset-run`` on the working tree of commit 7020b23).
+
+7. Planted cell fault
+=====================
+
+The planted fault ``tail_mirrored_one_to_one`` keeps 4 of the 15 units of the
+tail mirror in ``gm_cell``, a 1:1 copy of the ibias diode, so the quad and
+M7 share 5 uA instead of 18.75 uA. The offset pair drops below threshold at
+balance and the cell's Gm falls off well inside the +/-150 mV sweep. Row
+cell_gm_deviation (``gm_cell``, the specification's 10% on the unit cell at
+code 32) catches it at every corner. The figures in the following table are
+schematic figures from ``signoff sim`` of ``gm_cell`` on the working tree of
+commit ba64572 and on a copy with the patch applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Gm deviation, design (%)
+     - Gm deviation, fault (%)
+     - Gm(0), design (uS)
+     - Gm(0), fault (uS)
+   * - tt
+     - 0.20
+     - 33.3
+     - 24.3
+     - 16.9
+   * - ss_cold
+     - 5.89
+     - 59.6
+     - 24.8
+     - 15.1
+   * - ff_hot
+     - 0.69
+     - 17.0
+     - 25.8
+     - 18.9
+
+Model figures moved: to be filled from the model bench.
+
+Slips of the triode degeneration are not planted, because none of them
+reaches the limit. Runs of the same deck with M5 and M6 at the 52.6/1 that
+the square-law solver gives for its 273 Ohm at 0.3 V overdrive gave 1.35%,
+5.43% and 1.41% at tt, ss_cold and ff_hot. A size of M5, M6 or M7 only moves
+the triode resistance, and nine runs at tt that took it from 230 Ohm to M5
+and M6 held off stayed under 4.3%.
