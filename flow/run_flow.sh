@@ -34,7 +34,8 @@ fi
 
 results=$work/results/sky130hd/cal_search/base
 logs=$work/logs/sky130hd/cal_search/base
-for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json"; do
+for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json" \
+            "$logs/6_report.json"; do
     if [ ! -f "$file" ]; then
         echo "flow: $file is missing" >&2
         exit 1
@@ -83,6 +84,31 @@ if [ -z "$setup" ] || [ -z "$hold" ] || [ -z "$antenna" ] || [ -z "$drc" ]; then
     exit 1
 fi
 
+# ----------------------------------------------------------------------------
+# Area and cell count of the routed block
+# ----------------------------------------------------------------------------
+# The cell count is the flow's standard-cell instance count at finish, which
+# takes in the tap cells and leaves out the fillers.
+if ! size=$(python3 - "$logs/6_report.json" <<'PY'
+import json
+import sys
+
+metrics = json.load(open(sys.argv[1]))
+area_key = "finish__design__core__area"
+cells_key = "finish__design__instance__count__stdcell"
+missing = [key for key in (area_key, cells_key) if key not in metrics]
+if missing:
+    sys.exit(sys.argv[1] + " has no " + ", ".join(missing))
+print("%.2f %d" % (metrics[area_key], metrics[cells_key]))
+PY
+); then
+    echo "flow: core area or cell count is missing from the finish report" >&2
+    exit 1
+fi
+read -r area cells <<< "$size"
+
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $((drc + antenna))"
+echo "area_um2 = $area"
+echo "cells = $cells"

@@ -1,5 +1,5 @@
 // ============================================================================
-// cal_search_tb.sv   self-checking search bench around a loop model
+// cal_search_tb.sv   self-checking search bench around the loop table
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -14,16 +14,12 @@ module cal_search_tb;
     localparam int  BIT_CYCLES    = 12;
     localparam int  DONE_CYCLE    = 88;
     localparam int  HOLD_CYCLES   = 12;
-    localparam int  TARGET_FIRST  = -4;     // tenths of a code unit
-    localparam int  TARGET_LAST   = 634;
+    localparam int  CODES         = 64;
+    localparam int  PARAMETERS    = 11;
+    localparam int  SWEEP_TARGETS = 400;
+    localparam real SWEEP_MARGIN  = 3.0;    // steps beyond each end of the table
+    localparam real NOISE_SIGMAS  = 4.0;
     localparam int  REPORT_LIMIT  = 20;
-
-    // The integrator offset, in tenths of a unit per cycle, is far larger than
-    // a step and only a balanced chop removes it. The comparator offset, in
-    // units of the integral, stays below the 8 that one tenth gives over the
-    // 8 integrating cycles, so it can move only a decision exactly on a tie.
-    localparam int  INTEGRATOR_OFFSET_MAX = 30;
-    localparam int  COMPARATOR_OFFSET_MAX = 3;
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -54,28 +50,77 @@ module cal_search_tb;
         .half       (half)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    // The clock keeps its half-period grid while it is held, so a stopped
+    // clock restarts in phase and every edge it gives is a real one.
+    bit clock_running = 1'b1;
+    bit clock_stopped = 1'b0;
+
+    initial forever begin
+        #(PERIOD / 2);
+        if (clock_running)
+            clk = ~clk;
+    end
+
+    // ------------------------------------------------------------------------
+    // Loop table
+    // ------------------------------------------------------------------------
+    string parameter_names[PARAMETERS] = '{
+        "fclk_hz", "vref_v", "cs_f", "ch_f", "packet_error", "integrating_cycles",
+        "integrator_offset_v", "comparator_offset_v", "noise_sigma_v", "undecided_v",
+        "codes"
+    };
+    real   parameter_values[PARAMETERS];
+    real   gm[CODES];
+    real   gm_half[CODES];
+    bit    table_ok = 1'b0;
+
+    real fclk_hz;
+    real vref_v;
+    real cs_f;
+    real ch_f;
+    real packet_error;
+    real integrating_cycles;
+    real integrator_offset_v;
+    real comparator_offset_v;
+    real noise_sigma_v;
+    real undecided_v;
+
+    // Integrator volts at the strobe per siemens of Gm error
+    real volts_per_siemens;
 
     // ------------------------------------------------------------------------
     // Bench state
     // ------------------------------------------------------------------------
     int unsigned random_state = 32'h1d87_2b41;
+    int unsigned noise_state  = 32'h6a09_e667;
 
-    int         failures       = 0;
-    int         checks         = 0;
-    int         targets        = 0;
-    int         restarts       = 0;
-    int         code_misses    = 0;
-    int         cycle          = -1;
-    int         done_cycle     = -1;
-    int         target_tenths  = 0;
-    int         integral       = 0;
-    int         integrator_offset;
-    int         comparator_offset;
-    logic [5:0] expected_code  = 6'b100000;
-    logic       strobe_before  = 1'b0;
-    logic       chop_before    = 1'b0;
+    int         runs            = 0;
+    int         failures        = 0;
+    int         checks          = 0;
+    int         targets         = 0;
+    int         restarts        = 0;
+    int         clock_stops     = 0;
+    int         undecided       = 0;
+    int         code_misses     = 0;
+    int         cycle           = -1;
+    int         done_cycle      = -1;
+    int         integrated      = 0;
+    real        target_gm       = 0.0;
+    real        reference_f     = 0.0;
+    real        integral        = 0.0;
+    real        integrator_offset;
+    real        comparator_offset;
+    real        worst_error_steps = 0.0;
+    real        worst_error_share = 0.0;
+    bit         undecided_band  = 1'b0;
+    bit         undecided_tiny  = 1'b0;
+    logic [5:0] expected_code   = 6'b100000;
+    logic       strobe_before   = 1'b0;
+    logic       chop_before     = 1'b0;
 
+    // ------------------------------------------------------------------------
+    // Helpers
+    // ------------------------------------------------------------------------
     function automatic int unsigned next_random();
         random_state ^= random_state << 13;
         random_state ^= random_state >> 17;
@@ -87,6 +132,30 @@ module cal_search_tb;
         return low + int'(next_random() % (high - low + 1));
     endfunction
 
+    function automatic real random_real(real low, real high);
+        return low + (high - low) * (real'(next_random()) / 4294967296.0);
+    endfunction
+
+    function automatic real next_uniform();
+        noise_state ^= noise_state << 13;
+        noise_state ^= noise_state >> 17;
+        noise_state ^= noise_state << 5;
+        return (real'(noise_state) + 1.0) / 4294967297.0;
+    endfunction
+
+    // Box-Muller, one normal sample per call
+    function automatic real next_gaussian();
+        real radius;
+        real angle;
+        radius = $sqrt(-2.0 * $ln(next_uniform()));
+        angle  = 2.0 * 3.141592653589793 * next_uniform();
+        return radius * $cos(angle);
+    endfunction
+
+    function automatic real magnitude(real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
     function automatic void fail(string message);
         failures++;
         if (failures <= REPORT_LIMIT)
@@ -96,8 +165,8 @@ module cal_search_tb;
     function automatic void expect_bit(string name, logic actual, logic wanted);
         checks++;
         if (actual !== wanted)
-            fail($sformatf("cycle %0d target %0d: %s = %b, expected %b",
-                           cycle, target_tenths, name, actual, wanted));
+            fail($sformatf("cycle %0d target %.4f uS: %s = %b, expected %b",
+                           cycle, target_gm * 1e6, name, actual, wanted));
     endfunction
 
     function automatic void expect_controls(logic sc_enable_wanted, logic power_down_wanted,
@@ -116,8 +185,180 @@ module cal_search_tb;
     function automatic void expect_code(logic [5:0] wanted);
         checks++;
         if (code !== wanted)
-            fail($sformatf("cycle %0d target %0d: code = %0d, expected %0d",
-                           cycle, target_tenths, code, wanted));
+            fail($sformatf("cycle %0d target %.4f uS: code = %0d, expected %0d",
+                           cycle, target_gm * 1e6, code, wanted));
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Table reader
+    // ------------------------------------------------------------------------
+    function automatic void table_error(string message);
+        table_ok = 1'b0;
+        failures++;
+        $display("FAIL loop table: %s", message);
+    endfunction
+
+    function automatic bit is_digit(byte character);
+        return character >= "0" && character <= "9";
+    endfunction
+
+    function automatic void split_words(string line, ref string words[$]);
+        string word = "";
+        byte   character;
+
+        words.delete();
+        for (int i = 0; i < line.len(); i++) begin
+            character = line.getc(i);
+            if (character == " " || character == "\t" || character == "\n"
+                    || character == "\r") begin
+                if (word.len() > 0)
+                    words.push_back(word);
+                word = "";
+            end else begin
+                word = $sformatf("%s%c", word, character);
+            end
+        end
+        if (word.len() > 0)
+            words.push_back(word);
+    endfunction
+
+    // A plain decimal or exponent number and nothing else, because atoreal
+    // stops quietly at the first character it cannot use.
+    function automatic bit is_number(string text);
+        int i        = 0;
+        int digits   = 0;
+        int exponent = 0;
+
+        if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-"))
+            i++;
+        while (i < text.len() && is_digit(text.getc(i))) begin
+            i++;
+            digits++;
+        end
+        if (i < text.len() && text.getc(i) == ".") begin
+            i++;
+            while (i < text.len() && is_digit(text.getc(i))) begin
+                i++;
+                digits++;
+            end
+        end
+        if (digits == 0)
+            return 1'b0;
+
+        if (i < text.len() && (text.getc(i) == "e" || text.getc(i) == "E")) begin
+            i++;
+            if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-"))
+                i++;
+            while (i < text.len() && is_digit(text.getc(i))) begin
+                i++;
+                exponent++;
+            end
+            if (exponent == 0)
+                return 1'b0;
+        end
+        return i == text.len();
+    endfunction
+
+    function automatic string without_newline(string line);
+        int last = line.len() - 1;
+        while (last >= 0 && (line.getc(last) == "\n" || line.getc(last) == "\r"))
+            last--;
+        return line.substr(0, last);
+    endfunction
+
+    function automatic bit is_name(string text);
+        foreach (parameter_names[i])
+            if (text == parameter_names[i])
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic void read_table(string path);
+        int    file;
+        int    line_number = 0;
+        int    entries     = 0;
+        int    row;
+        string line;
+        string words[$];
+
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            table_error($sformatf("cannot open %s", path));
+            return;
+        end
+        table_ok = 1'b1;
+
+        while (table_ok && $fgets(line, file) > 0) begin
+            line_number++;
+            split_words(line, words);
+            if (words.size() == 0 || words[0].getc(0) == "#")
+                continue;
+
+            if (entries < PARAMETERS) begin
+                if (words[0] != parameter_names[entries] && is_name(words[0]))
+                    table_error($sformatf("%s line %0d: %s is out of order, expected %s",
+                                          path, line_number, words[0], parameter_names[entries]));
+                else if (words.size() != 2 || words[0] != parameter_names[entries]
+                         || !is_number(words[1]))
+                    table_error($sformatf("%s line %0d: cannot parse \"%s value\" from \"%s\"",
+                                          path, line_number, parameter_names[entries],
+                                          without_newline(line)));
+                else
+                    parameter_values[entries] = words[1].atoreal();
+            end else if (entries < PARAMETERS + CODES) begin
+                row = entries - PARAMETERS;
+                if (words.size() != 3 || words[0] != $sformatf("%0d", row)
+                        || !is_number(words[1]) || !is_number(words[2]))
+                    table_error($sformatf("%s line %0d: cannot parse \"%0d gm_s gm_half_s\" from \"%s\"",
+                                          path, line_number, row, without_newline(line)));
+                else begin
+                    gm[row]      = words[1].atoreal();
+                    gm_half[row] = words[2].atoreal();
+                end
+            end else begin
+                table_error($sformatf("%s line %0d: extra line after code %0d",
+                                      path, line_number, CODES - 1));
+            end
+            entries++;
+        end
+        $fclose(file);
+
+        if (table_ok && entries < PARAMETERS + CODES)
+            table_error($sformatf("%s ends after %0d of %0d entries",
+                                  path, entries, PARAMETERS + CODES));
+        if (!table_ok)
+            return;
+
+        fclk_hz             = parameter_values[0];
+        vref_v              = parameter_values[1];
+        cs_f                = parameter_values[2];
+        ch_f                = parameter_values[3];
+        packet_error        = parameter_values[4];
+        integrating_cycles  = parameter_values[5];
+        integrator_offset_v = parameter_values[6];
+        comparator_offset_v = parameter_values[7];
+        noise_sigma_v       = parameter_values[8];
+        undecided_v         = parameter_values[9];
+
+        // values the loop equation cannot work with
+        if (fclk_hz <= 0.0 || vref_v <= 0.0 || cs_f <= 0.0 || ch_f <= 0.0
+                || integrating_cycles <= 0.0 || noise_sigma_v < 0.0 || undecided_v < 0.0)
+            table_error("a rate, voltage, capacitance or count is not positive");
+        else if (magnitude(fclk_hz * PERIOD * 1e-9 - 1.0) > 1e-6)
+            table_error($sformatf("fclk_hz = %g does not match the %0d ns bench clock",
+                                  fclk_hz, PERIOD));
+        else if (parameter_values[10] != real'(CODES))
+            table_error($sformatf("codes = %g, the search has %0d", parameter_values[10], CODES));
+        if (!table_ok)
+            return;
+
+        volts_per_siemens = integrating_cycles * vref_v / (fclk_hz * ch_f);
+
+        for (int i = 1; i < CODES; i++) begin
+            checks++;
+            if (gm[i] <= gm[i - 1])
+                fail($sformatf("loop table: gm_s does not rise from code %0d to %0d", i - 1, i));
+        end
     endfunction
 
     // ------------------------------------------------------------------------
@@ -178,32 +419,60 @@ module cal_search_tb;
     // ------------------------------------------------------------------------
     // Loop model
     // ------------------------------------------------------------------------
-    // The master's Gm is the trial code, lowered by half a unit while half is
-    // asserted. The chopped integrator sums target - Gm over every cycle out
-    // of reset and before the strobe. The comparator decides in the strobe
-    // cycle and its latch holds cmp until the next strobe. A powered-down or
-    // reset comparator gives random bits.
-    function automatic void step_model();
-        int gm_tenths;
-        int bit_index;
+    // Every cycle out of reset and before the strobe, the integrator moves by
+    // the master's charge less the Cs packet, over Ch. The master runs at
+    // gm_half_s while half is asserted. The integrator offset changes sign
+    // with chop and only a balanced chop removes it. The comparator latches
+    // in the strobe cycle and holds cmp until the next strobe. A powered-down
+    // or reset comparator gives random bits.
+    function automatic void decide();
+        real noiseless;
+        real input_v;
+        int  bit_index;
+        bit  stays;
 
-        gm_tenths = 10 * int'(code) - (half ? 5 : 0);
+        checks++;
+        if (real'(integrated) != integrating_cycles)
+            fail($sformatf("cycle %0d: %0d integrating cycles before the strobe, table has %g",
+                           cycle, integrated, integrating_cycles));
+
+        noiseless = integral + comparator_offset;
+        input_v   = noiseless + noise_sigma_v * next_gaussian();
+        stays     = (undecided_band && magnitude(input_v) < undecided_v)
+                    || (undecided_tiny && magnitude(integral) < undecided_v);
+
+        // cmp is asserted when the master falls short of the packets, which
+        // keeps the trial bit
+        if (stays)
+            undecided++;
+        else
+            cmp = input_v < 0.0;
+
+        if (cycle >= SETTLE_CYCLES && cycle < DONE_CYCLE) begin
+            bit_index                = 5 - (cycle - SETTLE_CYCLES) / BIT_CYCLES;
+            expected_code[bit_index] = cmp;
+            if (bit_index > 0)
+                expected_code[bit_index - 1] = 1'b1;
+        end
+    endfunction
+
+    function automatic void step_model();
+        real gm_now;
 
         if (!rst_n || power_down) begin
-            integral = 0;
-            cmp      = next_random() % 2 == 1;
+            integral   = 0.0;
+            integrated = 0;
+            cmp        = next_random() % 2 == 1;
         end else if (ch_reset) begin
-            integral = 0;
+            integral   = 0.0;
+            integrated = 0;
         end else if (!strobe) begin
-            integral += target_tenths - gm_tenths + (chop ? -integrator_offset : integrator_offset);
+            gm_now     = half ? gm_half[code] : gm[code];
+            integral  += (gm_now * vref_v / fclk_hz - reference_f * (1.0 + packet_error) * vref_v) / ch_f
+                         + (chop ? -integrator_offset : integrator_offset);
+            integrated++;
         end else begin
-            cmp = integral + comparator_offset > 0;
-            if (cycle >= SETTLE_CYCLES && cycle < DONE_CYCLE) begin
-                bit_index                = 5 - (cycle - SETTLE_CYCLES) / BIT_CYCLES;
-                expected_code[bit_index] = cmp;
-                if (bit_index > 0)
-                    expected_code[bit_index - 1] = 1'b1;
-            end
+            decide();
         end
 
         if (!rst_n)
@@ -211,12 +480,75 @@ module cal_search_tb;
     endfunction
 
     always @(negedge clk) begin
-        check_cycle();
-        step_model();
+        if (table_ok) begin
+            check_cycle();
+            step_model();
+        end
     end
 
     // ------------------------------------------------------------------------
-    // Reset and search
+    // Outputs while the clock is held
+    // ------------------------------------------------------------------------
+    always @(code, done, ch_reset, chop, strobe, sc_enable, power_down, half)
+        if (clock_stopped)
+            fail($sformatf("cycle %0d: an output changed while the clock was held at %b",
+                           cycle, clk));
+
+    // ------------------------------------------------------------------------
+    // Final code check
+    // ------------------------------------------------------------------------
+    // A wrong decision needs the comparator input within 4 sigma of noise,
+    // the comparator offset and, in the undecided cases, the undecided band
+    // of zero. The strobe voltage is linear in the Gm error, so each of those
+    // voltages maps to Gm through volts_per_siemens alone.
+    function automatic real allowance();
+        return (NOISE_SIGMAS * noise_sigma_v + magnitude(comparator_offset_v)
+                + ((undecided_band || undecided_tiny) ? undecided_v : 0.0))
+               / volts_per_siemens;
+    endfunction
+
+    function automatic real local_step(int index);
+        if (index == 0)
+            return gm[1] - gm[0];
+        if (index == CODES - 1)
+            return gm[CODES - 1] - gm[CODES - 2];
+        return (gm[index + 1] - gm[index - 1]) / 2.0;
+    endfunction
+
+    function automatic void check_final_code();
+        int  index;
+        real error;
+        real limit;
+        bit  good;
+
+        index = int'(code);
+        error = magnitude(gm[index] - target_gm);
+        limit = local_step(index) / 2.0 + allowance();
+
+        if (target_gm <= gm[0])
+            good = index == 0;
+        else if (target_gm >= gm[CODES - 1])
+            good = index == CODES - 1;
+        else begin
+            good = error <= limit;
+            if (error / local_step(index) > worst_error_steps)
+                worst_error_steps = error / local_step(index);
+            if (error / limit > worst_error_share)
+                worst_error_share = error / limit;
+        end
+
+        targets++;
+        checks++;
+        if (!good) begin
+            code_misses++;
+            fail($sformatf("target %.5f uS: code %0d at %.5f uS, %.3f steps away",
+                           target_gm * 1e6, index, gm[index] * 1e6,
+                           (gm[index] - target_gm) / local_step(index)));
+        end
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Reset, clock stop and search
     // ------------------------------------------------------------------------
     // Every call starts at a falling edge. Reset is asserted away from both
     // clock edges and checked at once, because the flops clear asynchronously.
@@ -236,12 +568,39 @@ module cal_search_tb;
         done_cycle = -1;
     endtask
 
-    task automatic run_search(int target, int abort_cycle);
-        int distance;
+    // Starts at the falling edge that ends the first half of a cycle. A clock
+    // held high is held from the next rising edge, once the flops settle.
+    task automatic stop_clock(bit level, int periods);
+        if (level)
+            @(posedge clk);
+        #(PERIOD / 4);
+        clock_running = 1'b0;
+        clock_stopped = 1'b1;
 
-        target_tenths     = target;
-        integrator_offset = random_between(-INTEGRATOR_OFFSET_MAX, INTEGRATOR_OFFSET_MAX);
-        comparator_offset = random_between(-COMPARATOR_OFFSET_MAX, COMPARATOR_OFFSET_MAX);
+        repeat (periods) #(PERIOD);
+        checks++;
+        if (clk !== level)
+            fail($sformatf("clock was not held at %b", level));
+        clock_stopped = 1'b0;
+        clock_running = 1'b1;
+        clock_stops++;
+    endtask
+
+    // The sign of each offset is unknown in silicon, so the runs take the
+    // four pairs of signs in turn.
+    function automatic real comparator_sign(int run);
+        return (run / 2) % 2 == 0 ? 1.0 : -1.0;
+    endfunction
+
+    // The target sets the reference capacitance as a multiple of cs_f.
+    task automatic run_search(real target, int abort_cycle = -1,
+                              int stop_cycle = -1, bit stop_level = 1'b0,
+                              int stop_periods = 0);
+        target_gm         = target;
+        reference_f       = cs_f * (target / (fclk_hz * cs_f * (1.0 + packet_error)));
+        integrator_offset = runs % 2 == 0 ? integrator_offset_v : -integrator_offset_v;
+        comparator_offset = comparator_sign(runs) * comparator_offset_v;
+        runs++;
         apply_reset();
 
         if (abort_cycle >= 0) begin
@@ -251,50 +610,103 @@ module cal_search_tb;
             return;
         end
 
+        if (stop_cycle >= 0) begin
+            while (cycle < stop_cycle)
+                @(negedge clk);
+            stop_clock(stop_level, stop_periods);
+        end
+
         while (cycle < DONE_CYCLE + HOLD_CYCLES)
             @(negedge clk);
 
-        // final code against the target
-        targets++;
         checks++;
-        distance = 10 * int'(code) - target;
-        if (!(distance <= 5 && distance >= -5)
-                && !(code == 6'd0 && target < 0)
-                && !(code == 6'd63 && target > 630)) begin
-            code_misses++;
-            fail($sformatf("target %0d tenths: final code %0d", target, code));
-        end
+        if (done_cycle != DONE_CYCLE)
+            fail($sformatf("target %.5f uS: done seen at cycle %0d, expected %0d",
+                           target * 1e6, done_cycle, DONE_CYCLE));
+        check_final_code();
     endtask
 
     // ------------------------------------------------------------------------
     // Test sequence
     // ------------------------------------------------------------------------
     int abort_cycles[] = '{0, 1, 15, 16, 17, 19, 27, 28, 40, 51, 64, 75, 86, 87};
+    int stop_cycles[]  = '{2, 9, 15, 16, 18, 21, 25, 26, 27, 40, 58, 75, 86, 87};
 
     initial begin
-        #1ns;
-        rst_n = 1'b0;
-        @(negedge clk);
+        string path;
+        real   sweep_low;
+        real   sweep_high;
+        real   band_gm;
 
-        // full sweep, each run reset after the previous done
-        for (int target = TARGET_FIRST; target <= TARGET_LAST; target++)
-            run_search(target, -1);
+        if (!$value$plusargs("loop_table=%s", path))
+            table_error("no +loop_table=PATH given");
+        else
+            read_table(path);
 
-        // reset in the search, then a full search
-        foreach (abort_cycles[i]) begin
-            run_search(random_between(TARGET_FIRST, TARGET_LAST), abort_cycles[i]);
-            run_search(random_between(TARGET_FIRST, TARGET_LAST), -1);
-        end
-        for (int i = 0; i < 20; i++) begin
-            run_search(random_between(TARGET_FIRST, TARGET_LAST),
-                       random_between(0, DONE_CYCLE - 1));
-            run_search(random_between(TARGET_FIRST, TARGET_LAST), -1);
+        if (table_ok) begin
+            sweep_low  = gm[0] - SWEEP_MARGIN * local_step(0);
+            sweep_high = gm[CODES - 1] + SWEEP_MARGIN * local_step(CODES - 1);
+            band_gm    = undecided_v / volts_per_siemens;
+            $display("loop table: gm_s %.3f to %.3f uS, Gm allowance %.4f uS, cs scale %.3f to %.3f",
+                     gm[0] * 1e6, gm[CODES - 1] * 1e6, allowance() * 1e6,
+                     sweep_low / (fclk_hz * cs_f * (1.0 + packet_error)),
+                     sweep_high / (fclk_hz * cs_f * (1.0 + packet_error)));
+
+            #1ns;
+            rst_n = 1'b0;
+            @(negedge clk);
+
+            // sweep across the table
+            for (int i = 0; i < SWEEP_TARGETS; i++)
+                run_search(sweep_low + (sweep_high - sweep_low) * i / (SWEEP_TARGETS - 1));
+
+            // reset in the search, then a full search
+            foreach (abort_cycles[i]) begin
+                run_search(random_real(sweep_low, sweep_high), abort_cycles[i]);
+                run_search(random_real(sweep_low, sweep_high));
+            end
+            for (int i = 0; i < 20; i++) begin
+                run_search(random_real(sweep_low, sweep_high), random_between(0, DONE_CYCLE - 1));
+                run_search(random_real(sweep_low, sweep_high));
+            end
+
+            // Clock held low and held high for two to six periods, in the
+            // settle phase and in every phase of a bit. No output may move
+            // while it is held, the search must go on from where it stopped,
+            // and done must rise on the DONE_CYCLE-th real edge.
+            foreach (stop_cycles[i])
+                for (int level = 0; level < 2; level++)
+                    run_search(random_real(sweep_low, sweep_high), -1,
+                               stop_cycles[i], level[0], 2 + (i + level) % 5);
+
+            // Comparator undecided inside the band. Inputs within
+            // undecided_v of zero leave cmp at its last value. Each target
+            // is placed so that offset and signal nearly cancel at one trial.
+            undecided_band = 1'b1;
+            for (int index = 1; index < CODES; index++)
+                for (int u = -2; u <= 2; u++)
+                    run_search(gm_half[index] + (comparator_sign(runs) * comparator_offset_v
+                                                 - u * undecided_v) / volts_per_siemens);
+
+            // Comparator undecided for a whole decision. When the true
+            // integrator output at a trial is within undecided_v, cmp stays
+            // at its last value whatever the offset and noise.
+            undecided_band = 1'b0;
+            undecided_tiny = 1'b1;
+            for (int index = 1; index < CODES; index++)
+                for (int u = -1; u <= 1; u++)
+                    run_search(gm_half[index] + 0.5 * u * band_gm);
+            undecided_tiny = 1'b0;
         end
 
         $display("targets = %0d", targets);
         $display("restarts = %0d", restarts);
+        $display("clock_stops = %0d", clock_stops);
+        $display("undecided = %0d", undecided);
         $display("checks = %0d", checks);
         $display("code_misses = %0d", code_misses);
+        $display("worst_error_steps = %.3f", worst_error_steps);
+        $display("worst_error_of_limit = %.3f", worst_error_share);
         $display("failures = %0d", failures);
         $finish;
     end

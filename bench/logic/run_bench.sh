@@ -10,6 +10,13 @@ build=build/logic/bench
 rm -rf "$build"
 mkdir -p "$build"
 
+# loop table from the model's nominal parameters
+if ! python3 -m model loop-table --out "$build/loop.txt" > "$build/table.log" 2>&1; then
+    cat "$build/table.log" >&2
+    echo "logic bench: the model did not write the loop table" >&2
+    exit 1
+fi
+
 # build
 if ! verilator --binary --timing --timescale 1ns/1ps \
         --x-assign unique --x-initial unique \
@@ -24,7 +31,7 @@ fi
 # Flops start from seeded random values rather than Verilator's zeros, so a
 # flop left out of reset is not hidden by a zero start.
 if ! "$build/obj/Vcal_search_tb" +verilator+quiet +verilator+seed+11 \
-        +verilator+rand+reset+2 > "$build/run.log" 2>&1; then
+        +verilator+rand+reset+2 +loop_table="$build/loop.txt" > "$build/run.log" 2>&1; then
     cat "$build/run.log" >&2
     echo "logic bench: simulation failed" >&2
     exit 1
