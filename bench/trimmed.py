@@ -90,10 +90,10 @@ cwpg pg 0 50f
 cwns ns 0 50f
 
 {CONTROL_START}
-save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+save v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(xcal.intp) v(xcal.intn) v(xcal.strobe)
 tran 5n {CALIBRATION_END} 0 10n
 rusage trantime tranpoints
-wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(xcal.intp) v(xcal.intn) v(xcal.strobe)
 .endc
 .end
 """
