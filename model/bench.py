@@ -129,6 +129,8 @@ def main():
             "integrator": pool.submit(blocks.run, directory, "integrator",
                                       blocks.integrator_deck(), True),
             "capacitor": pool.submit(blocks.run, directory, "capacitor", blocks.capacitor_deck()),
+            "comparator": pool.submit(blocks.run, directory, "comparator",
+                                      blocks.comparator_deck()),
         }
         _, cell_log = first["cell"].result()
         dac = Dac(*blocks.read_vb_table(cell_log))
@@ -140,6 +142,8 @@ def main():
                                 "packet_error_pct", "threshold_pct", "offset_shift_pct",
                                 "standin_cs_pf")}
         cs = printed["cs_pf"] * 1e-12
+        _, comparator_log = first["comparator"].result()
+        threshold = blocks.printed(comparator_log, "comparator_threshold_v")
         width, length = comparator_pair()
         comparator_sigma = calibration.pair_offset(width, length, MATCHING)
         noise_sigma = float(np.hypot(calibration.integrator_noise(cs, CH, CYCLES, temp),
@@ -149,7 +153,7 @@ def main():
             cs=printed["standin_cs_pf"] * 1e-12, fclk=FCLK,
             vref=VREF, dout_zero=printed["dout_zero_mv"] * 1e-3,
             gain=(printed["dout_pos_mv"] - printed["dout_neg_mv"]) * 1e-3 / 1.6,
-            noise_sigma=noise_sigma)
+            comparator_offset=threshold, noise_sigma=noise_sigma)
         code = loop.search()
 
         # blocks at the code
@@ -205,6 +209,7 @@ def main():
         "dac_inl_steps": float(np.max(np.abs(dac.inl_steps))),
         "cell_fit_rms_ppm": fit_rms * 1e6,
         "shape_fit_rms_ppm": shape_rms * 1e6,
+        "comparator_threshold_mv": threshold * 1e3,
         "comparator_sigma_mv": comparator_sigma * 1e3,
         "decision_noise_mv": noise_sigma * 1e3,
     }
@@ -215,7 +220,8 @@ def main():
     parameters = {
         "temp": temp, "code": code, "fclk": FCLK, "vref": VREF, "ch": CH, "cycles": CYCLES,
         "cs": loop.cs, "cs_built": cs, "dout_zero": loop.dout_zero, "gain": loop.gain,
-        "comparator_sigma": comparator_sigma, "noise_sigma": noise_sigma,
+        "comparator_threshold": threshold, "comparator_sigma": comparator_sigma,
+        "noise_sigma": noise_sigma,
         "packet_error_pct": printed["packet_error_pct"],
         "offset_shift_pct": printed["offset_shift_pct"],
         "vb_low": dac.low.tolist(), "vb_high": dac.high.tolist(),

@@ -281,10 +281,44 @@ def integrator_deck():
 # ----------------------------------------------------------------------------
 # Comparator
 # ----------------------------------------------------------------------------
+# The StrongARM clocked at 4 MHz while its input ramps from -3 to +3 mV over
+# 48 cycles. Its systematic offset is taken half a step before the clock
+# edge whose decision first turns positive, to within 0.0625 mV.
+COMPARATOR_RAMP = (-3e-3, 3e-3)
+COMPARATOR_CYCLES = 48
+
+
 def comparator_deck():
-    head, _ = corner_files()
-    body = (ROOT / "bench" / "strongarm.sp").read_text().split("\n", 1)[1]
-    return f"model: comparator\n{head.read_text()}\n.include cells.spice\n{body}"
+    low, high = COMPARATOR_RAMP
+    period = 250e-9
+    first = 125e-9
+    stop = first + (COMPARATOR_CYCLES + 1) * period
+    return header("model: comparator threshold") + f"""
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vclock clk_source 0 pulse(0 {{vdd}} {first} 1n 1n 124n 250n)
+rclock clk_source clk 100
+vdiff diff 0 pwl(0 {low} {first} {low} {first + COMPARATOR_CYCLES * period} {high})
+binp inp_source 0 v = 1.3 + v(diff) / 2
+binn inn_source 0 v = 1.3 - v(diff) / 2
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+xcompare inp inn clk outp outn vdd vss strongarm
+cloadp outp 0 5f
+cloadn outn 0 5f
+
+{CONTROL}
+save v(vdd) v(clk) v(outp) v(diff)
+tran 0.1n {stop}
+let half_supply = v(vdd)[0] / 2
+meas tran turned when v(outp)=$&half_supply rise=1 td={first + period}
+let edge = {first} + {period}*floor((turned - {first})/{period})
+let before = edge - {period / 2}
+meas tran threshold find v(diff) at=$&before
+echo "comparator_threshold_v = $&threshold"
+.endc
+.end
+"""
 
 
 # ----------------------------------------------------------------------------

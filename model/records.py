@@ -54,7 +54,7 @@ def build(values):
         cell=fitted, sign=values["sign"], vb_high=np.array(values["vb_high"]),
         vb_low=np.array(values["vb_low"]), cs=values["cs"], fclk=values["fclk"],
         vref=values["vref"], dout_zero=values["dout_zero"], gain=values["gain"],
-        noise_sigma=values["noise_sigma"])
+        comparator_offset=values["comparator_threshold"], noise_sigma=values["noise_sigma"])
     return shaped, filter_model, loop
 
 
@@ -105,7 +105,8 @@ def record_spread(values, out):
         drawn = replace(table, master_table=table.master_table + master_slope * master_shift,
                         cs=loop.cs * cs_scale,
                         dout_zero=loop.dout_zero - loop.gain * offset_pct)
-        selected = drawn.search(offset=random.normal(0.0, comparator), random=random)
+        selected = drawn.search(offset=values["comparator_threshold"]
+                                + random.normal(0.0, comparator), random=random)
         scale = {name: (slave[selected] + slope * random.normal(0.0, sigma_vb)) / slave[code]
                  for name in biquad.CELLS}
         trimmed = replace(filter_model,
