@@ -57,10 +57,15 @@ XCn11 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 * sits on the top plate and the channel on the bottom plate, in an isolated
 * p-well like the followers. About 1.8 pF, 29% of Cs, which also counts the
 * extracted wiring of n1 and n2 (220 fF and 250 fF per side).
-XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=16.2 l=8 ad=4.7 as=4.7 pd=32.98 ps=32.98
-XMCp2 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=16.2 l=8 ad=4.7 as=4.7 pd=32.98 ps=32.98
-XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=16.2 l=8 ad=4.7 as=4.7 pd=32.98 ps=32.98
-XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=16.2 l=8 ad=4.7 as=4.7 pd=32.98 ps=32.98
+* Drawn 8.1/16 rather than 16.2/8 for the same gate area. The gate overlap
+* onto source and drain scales with W and lies outside the intrinsic gate
+* capacitance the share is sized by, so at 16.2/8 it added about 17 fF per
+* side to every packet. At 8.1/16 it is about 9 fF, and the channel RC stays
+* under 5 ns down to the lowest gate bias of 0.52 V (ff, 85 C).
+XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35 pd=16.78 ps=16.78
+XMCp2 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35 pd=16.78 ps=16.78
+XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35 pd=16.78 ps=16.78
+XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35 pd=16.78 ps=16.78
 
 * ----------------------------------------------------------------------------
 * Bottom-plate followers

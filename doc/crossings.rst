@@ -105,8 +105,15 @@ x_ff_high_passives    0.92    0.74    198.1   -0.05   -0.03   1.336   90.6    69
 ====================  ======  ======  ======  ======  ======  ======  ======  ======  ======  =====
 
 The Cs packet error of ``integrator_cal`` was 0.26%, 0.26%, 0.50%, 0.52%,
-0.50% and 0.23% in the order of the table, so it exceeds 0.5% at x_ff_cold,
-which stands in the pending list. Its offset shift stayed between 0.26% and
-0.30%. The node common mode was 1.300 V at every crossing. The ``gm_cell``
+0.50% and 0.23% in the order of the table, so it exceeded 0.5% at x_ff_cold.
+Its offset shift stayed between 0.26% and 0.30%. The overlap capacitance of
+the MOS share of Cs was the cause (Claritytune Design Notes, note 2.33).
+After the share was redrawn, ``signoff sim bench/crossings.toml
+integrator_cal`` gave 0.364% at x_ff_cold and 0.331% at
+x_ff_hot_low_supply, and ``signoff sim signoff/claritytune.toml
+integrator_cal`` gave 0.269%, 0.091% and 0.313% at tt, ss_cold and ff_hot
+(working tree of commit 1a25a5f with the change). The other crossings and
+the trimmed bench were not run again after that change, which lowers Cs by
+about 0.15%. The node common mode was 1.300 V at every crossing. The ``gm_cell``
 bench runs at code 32, so its Gm deviation differs from the trimmed figure
 at the selected code.

@@ -399,6 +399,42 @@ the MIM corner, was raised by the same 0.21 pF (two 16.2/8 devices a side
 instead of two 14.3/8). This step follows from the extracted capacitance,
 not from the trimmed cutoff.
 
+2.32 The model's code ran four codes high
+-----------------------------------------
+
+The first model bench at tt selected code 37 where the trimmed transistor
+run selects 33 (``signoff sim`` of ``model`` on the working tree of commit
+ba64572). The model took the integrator testbench's threshold, 6.10% of Gm,
+as the loop's balance against the Cs built (6.20 pF). That threshold is
+measured against the master stand-in of ``integrator_cal``, whose Gm is
+fclk times 11 MIM units and a MOS share typed as 1.48 pF, while the MOS share
+built is now about 1.80 pF (note 2.31). The stand-in's Cs is 5.88 pF, so
+against the Cs built the balance sits 0.58% high, not 6.10%, and the model
+had put its target 5.5% too high. The testbench now prints the stand-in's
+Cs, the model balances against it, and the next model bench selected code
+34 (balance at 34.2). The packet error row was not affected,
+because it is taken against the Cs built.
+
+2.33 The MOS share of Cs added uncounted overlap charge
+-------------------------------------------------------
+
+At ff, 1.9 V, -40 C with low passives the Cs packet error reached 0.52%
+(``make crossings``), and it followed low passives more than process or
+temperature, so a fixed charge was suspected. A charge probe on every device
+terminal at the top plates and summing nodes of ``integrator_cal`` showed
+about 3 fC per packet above the Cs built times the sampled reference, and
+1.95 fC of it came from the MOS share of Cs. The testbench counts that share
+by its intrinsic gate capacitance, while the gate overlap onto source and
+drain, which sit on the bottom plate, also lies between the plates. At
+16.2/8 the overlap was about 8.7 fF a device, 17 fF a side. The share is now
+drawn 8.1/16, the same gate area in the same model bin, which halves the
+overlap. The packet error fell to 0.364% at that crossing and to 0.269%,
+0.091% and 0.313% at tt, ss_cold and ff_hot, the offset shift and the
+integrator's phase margin did not move, and the charge that Cs delivers
+fell by about 0.15% (0.03% in cs_pf, which counts the intrinsic part). The
+remaining fixed charge, about 1.4 fC, is the switches' junction and overlap
+capacitance on the top plates.
+
 3. Cutoff budget
 ================
 
@@ -442,6 +478,6 @@ would centre the cutoff by a capacitor rather than by its cause.
 =============
 
 The cutoff after trim, the crossings and the cutoff budget are recorded in
-the Claritytune README and the Claritytune Crossings Record. The model, its
-planted circuit fault and the datasheet are not built yet, and each stands
-in the pending list.
+the Claritytune README and the Claritytune Crossings Record. The model and
+its records are described in the Claritytune Model, and the datasheet in
+the Claritytune Datasheet.

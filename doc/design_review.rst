@@ -94,7 +94,13 @@ fix that the architecture took and the test or run that covers each.
      - The model's HD3 is judged near the numerical floor of ngspice.
      - risks model_agreement
      - Unclocked HD3 runs with tight tolerances and a floor check.
-     - The model is not built yet and is listed as pending.
+     - ``model`` runs the trimmed filter unclocked at 200, 100 and 50 mVpp
+       (reltol 1e-7, fixed 2 ns step, four whole periods) and prints
+       hd3_halving_db, the drop from 100 to 50 mVpp: 11.0 dB at tt, and
+       11.0 dB in the model, so the floor is not reached. From 200 to
+       100 mVpp the drop is 8.2 dB, because the fifth-order term of the
+       flattened cell opposes the third. A 1 ns step gave the same HD3 to
+       0.01 dB (plain ngspice run of the same deck at code 33).
 
 3. Second review
 ================
@@ -320,7 +326,15 @@ commit ba64572 and on a copy with the patch applied.
      - 25.8
      - 18.9
 
-Model figures moved: to be filled from the model bench.
+The slip also moves the model's figures, since the model fits the cell's
+Iout(Vin) from the same schematic cell. The model bench at tt on a copy with
+the patch applied (``signoff sim signoff/claritytune.toml model --corner tt``
+on the working tree of commit a3ae564) gave a model Gm deviation of 29.4%
+against 0.45% for the design, a model HD3 of -49.2 dBc against -89.1 dBc at
+200 mVpp, and a code of 63 against 34, because the weaker master no longer
+reaches the target. The drawn core keeps its own tail, so the filter's HD3
+on transistors moved less (-62.8 dBc against -88.3 dBc) and model_agreement
+failed by 13.6 dB as well.
 
 Slips of the triode degeneration are not planted, because none of them
 reaches the limit. Runs of the same deck with M5 and M6 at the 52.6/1 that
