@@ -128,8 +128,11 @@ The commands below do the work on a fresh machine.
 | `make crossings` | outside CI, runs the block benches and the trimmed filter at the crossings of `bench/crossings.toml` into `build/crossings/` |
 
 Other targets are `make gm-cell`, `make sizing`, `make logic-bench`,
-`make logic-reset`, `make flow`, `make layout-png` and `make offset-run`
-(a trimmed run with a 3-sigma comparator offset planted in a copy).
+`make logic-reset`, `make flow`, `make layout-png`, `make offset-run`
+(a trimmed run with a 3-sigma comparator offset planted in a copy),
+`make model-run` and `make model-records` (the model's long records,
+doc/model.rst) and `make datasheet-plots` (the datasheet's figures from the
+last `signoff run` of both configurations and the records).
 
 ## 3. Sign-off
 
@@ -152,16 +155,19 @@ the following table.
 | master_slave | deck: master Gm at the reference common mode against a filter cell at vcm, and a master's output common mode under its own CMFB | gm_ratio_pct, master_cm_v |
 | integrator_cal | deck: one bit of the integrator, Cs packet and a 5 mV OTA offset planted in a copy | packet_error_pct, offset_shift_pct |
 | core_gm | deck, core configuration: every extracted core transconductor at codes 26, 33 and 39 | gm_dev_pct |
-| logic | command, no corners: Verilator search bench and Icarus reset test | failures, unknown_outputs |
-| flow | command, no corners: OpenROAD on sky130_fd_sc_hd, slow and fast with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
+| model | command: block testbenches at the corner, the model, and the trimmed filter's HD3 unclocked on transistors at the model's code | hd3_dbc, hd3_error_db, code, f3db_mhz, gm_dev_pct, noise_uvrms, hd3_halving_db |
+| logic | command, no corners: Verilator search bench around the model's nominal loop, and Icarus reset test | failures, unknown_outputs |
+| flow | command, no corners: OpenROAD on sky130_fd_sc_hd, slow and fast with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations, area_um2, cells |
 
 The project's own rows are vcm_level (1.28 to 1.32 V), quad_saturation_margin
-(at least 100 mV), dac_vb_error (within 2%), gm_ratio (within 1%),
+(at least 100 mV), cell_gm_deviation (at most 10%, the unit cell at code 32),
+dac_vb_error (within 2%), gm_ratio (within 1%),
 master_common_mode (1.2 to 1.4 V),
 integrator_packet_error (within 0.5%) and integrator_offset_shift (at most
 0.5%). The planted faults are `search_without_half_step` (logic bench),
-`replica_on_supply` (dac_vb_error) and `core_dummy_gate_floating` (LVS of
-the core). The output noise is an estimate from `.noise` on the filter path
+`replica_on_supply` (dac_vb_error), `tail_mirrored_one_to_one`
+(cell_gm_deviation, and it moves the model's Gm deviation and HD3) and
+`core_dummy_gate_floating` (LVS of the core). The output noise is an estimate from `.noise` on the filter path
 with the clock stopped, because ngspice has no periodic noise analysis.
 
 One calibration transient at tt took 169 s of transient analysis (27,276
@@ -180,8 +186,9 @@ of it and those of the core's 578 s.
 | `rtl/` | the search (`cal_search.sv`) and its co-simulation wrapper |
 | `bench/` | ngspice testbenches, the trimmed command bench, the logic benches and the crossings configuration |
 | `flow/` | OpenROAD-flow-scripts configuration for the search |
+| `model/` | the filter's model, its block testbenches and its records |
 | `measure/` | measurements used by the benches (f3dB, HD3, Gm deviation, noise, phase margin, settling) |
 | `sizing/` | nfet_01v8 fit and the bias-offset cell solver |
 | `tests/` | unit tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review findings, design notes, the crossings record and the layout PNG |
+| `doc/` | the datasheet and its figures with their generator, the model, design review findings, design notes and the crossings record |
 | `signoff/` | sign-off configurations, locked limits and the pending list |

@@ -1,0 +1,165 @@
+# Claritytune Datasheet
+
+## 1. Description
+
+Claritytune is a 1 MHz second-order gm-C low-pass filter IP on SKY130 for the
+inductor-current telemetry channel of a power-management chip. It sits in
+front of the chip's ADC, next to switching logic, runs from one 1.8 V supply
+and tunes its own cutoff at power-up. Its four transconductors are
+linearized bias-offset cells, in which two triode MOS resistors degenerate
+the offset pair and a source follower sets their gate drive, so Gm stays
+flat over the input range. A 6-bit successive-approximation search weighs a
+master transconductor against a switched-capacitor reference at 4 MHz and
+trims the offset voltage V_B of every cell, so the cutoff lands within 5% of
+1 MHz at every corner. After calibration the calibration blocks are powered
+down and the filter runs unclocked.
+
+## 2. Features
+
+- -3 dB cutoff of 1 MHz within 5% after power-up trim, over process, 1.7 to
+  1.9 V and -40 to 85 C
+- Maximally flat (Butterworth) second-order low-pass response, 0 dB DC gain
+- HD3 at or below -40 dBc for a 100 kHz tone of 200 mVpp differential
+- Output noise under 200 uVrms from 1 kHz to 1 MHz
+- Calibration done 22 us after reset release with a 4 MHz clock
+- Under 650 uA from the supply
+- Drawn transconductor core of 585 x 99 um, DRC and LVS clean
+
+## 3. Block diagram
+
+The filter path and the calibration path are shown below.
+
+```
+             +------+  n1   +------+  n2
+ inp/inn ----| G1   |---+---| G2   |---+------------------- outp/outn (ADC)
+             +------+   |   +------+   |
+                       [C1] +------+  [C2]
+                CMFB1 --+---| G3a  |---+   G3a and G3b share the input n2
+                        |   +------+   |
+                        |   +------+   |
+                        +---| G3b  |<--+-- CMFB2
+                            +------+
+             +-------+  +------+  +-------+  +------------+  +-----------+
+ refp/refn --| chop  |--| Gm   |--| chop  |--| integrator |--| StrongARM |-- cmp
+             +-------+  +------+  +-------+  | Ch, chopped|  +-----------+
+                 Cs switched at 4 MHz ------>| OTA        |
+                                             +------------+
+ clk, rst_n ------------> [ cal_search ] --> code[5:0], done
+ code[5:0], half --> [ trim DAC and shifter replica ] --> V_B of G1, G2, G3a,
+                      G3b and Gm (half a unit low during the search)
+```
+
+## 4. Pins
+
+The pins and their levels are listed in the following table.
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 1.7 to 1.9 V | analog and logic supply |
+| vss | supply | 0 V | ground |
+| inp, inn | input | common mode 1.2 to 1.4 V, 200 mVpp differential full scale | filter input, driven from up to 1 kOhm per side |
+| outp, outn | output | common mode 1.30 V | filter output into a buffered ADC input of 0.5 pF per side |
+| refp, refn | input | 1.35 V and 1.25 V (100 mV differential around 1.30 V) | calibration reference and node common mode, each from at most 1 kOhm with at least 1 nF to vss |
+| clk | input | CMOS, 0 to vdd, 4 MHz, 50% duty | calibration clock, 1 ns edges from 50 Ohm |
+| rst_n | input | CMOS, active low, from 100 Ohm | calibration starts 16 clock cycles after release |
+| done | output | CMOS | high when the code is held |
+| code[5:0] | output | CMOS | selected trim code |
+
+The reference pins must stay applied while the filter runs, because their
+midpoint is the node common mode. A directly sampled ADC needs its own
+driver, because a 0.5 pF sampling capacitor switched at 4 MHz would load the
+output node with 2 uS.
+
+## 5. Operating conditions
+
+The conditions over which every row of section 7 is held are listed in the
+following table.
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.7 | 1.8 | 1.9 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Input common mode | 1.2 | 1.3 | 1.4 | V |
+| Input amplitude, differential | | 200 | | mVpp |
+| Calibration clock | | 4 | | MHz |
+| Reference, differential | | 100 | | mV |
+| Output load per side | | 0.5 | | pF |
+
+## 6. Power-up sequence
+
+Hold rst_n low while the supply ramps, and run the clock. After rst_n is
+released, the search waits 16 cycles for the bias, the level shifters and
+the master's loops to settle, then decides one bit every 12 cycles (3 cycles
+with the integrator in reset, 4 integrating, 4 integrating chopped, 1
+strobe). done rises at cycle 88, 22 us after release at 4 MHz, and the code
+is held. The master, the integrator and the comparator are then powered
+down and the Cs phases stop, so the clock may be stopped. A new calibration
+starts on the next release of rst_n.
+
+## 7. Characteristics
+
+Every row of the specification and of the project is listed in the
+following table with its least, typical (tt, 27 C) and greatest figure over
+the sign-off corners, both ends of the temperature range where the row asks
+for them, and the mismatch samples where the row has them. The corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff,
+1.9 V, 85 C, low R and C). In the source column, "extracted core" means that
+the four filter transconductors and their CMFB blocks ran from the netlist
+extracted from the layout (capacitance only) and every other block from its
+schematic with junction areas and estimated wire loads, and "model" means
+the model of the Claritytune Model. The figures come from RUN.
+
+<!-- rows: written by doc/datasheet_table.py, do not edit by hand -->
+<!-- end of rows -->
+
+The output noise is an estimate from `.noise` on the filter path with the
+clock stopped, because ngspice has no periodic noise analysis. The stretch
+rows (model HD3 at or below -45 dBc, noise at or below 150 uVrms) gate
+nothing.
+
+## 8. Typical curves
+
+The curves below are written by doc/plots.py (`make datasheet-plots`) from
+the same run and from the model's records.
+
+![Trimmed response at the three corners](response.png)
+
+![Gm against input on the extracted core](gm_core.png)
+
+![HD3 against amplitude, model and transistors](hd3.png)
+
+![Output noise density](noise.png)
+
+![Calibration transient at tt](calibration.png)
+
+## 9. Layout
+
+The drawn core holds the four filter transconductors and their two CMFB
+blocks in 585 x 99 um. It passes Magic DRC, KLayout DRC and netgen LVS. The
+capacitors, the DAC, the bias and the calibration blocks are not drawn yet.
+The search, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow,
+takes AREA um2 of core area with CELLS cells.
+
+![Drawn gm_core](gm_core_layout.png)
+
+## 10. Not run and open
+
+Every row of section 7 is met at the sign-off corners and over the ten
+mismatch samples, except the stretch row on noise (180.6 uVrms against
+150 uVrms), which gates nothing. No row stands open in the pending list.
+The following were not run or are estimates.
+
+- Mismatch is run at tt only, on ten fixed-seed samples of the trimmed
+  filter. The model's spread over 1,000 draws (the Claritytune Model,
+  section 4) uses matching coefficients of the PDK, not simulation.
+- The crossings of the specification's ranges (the Claritytune Crossings
+  Record) were last run in full before the DAC's bits were drawn as repeated
+  units and before the MOS share of Cs was redrawn. The integrator testbench
+  was run again at two crossings after the latter.
+- The output noise is a `.noise` estimate with the clock stopped, and the
+  comparator's random offset and noise in the model are estimates from the
+  PDK's matching coefficient and kT/C.
+- Only the transconductor core is drawn. The capacitors, the DAC, the bias
+  and the calibration blocks are simulated from their schematics with
+  estimated wire loads.
+- RELEASE
