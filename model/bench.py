@@ -9,20 +9,17 @@ import csv
 import json
 import os
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
+from measure.figures import integrated_noise, tone_analysis
 from model import biquad, blocks, calibration, cell, noise
 from model.dac import Dac
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from measure.figures import integrated_noise, tone_analysis  # noqa: E402
 
 FIT_CODES = [0, 13, 26, 39, 52, 63]
 FCLK = 4e6
@@ -30,8 +27,6 @@ VREF = 0.1
 CH = 2e-12
 CYCLES = 8
 ADC_LOAD = 0.5e-12
-MATCHING = 4.75e-3          # V um, the PDK's Vt matching of nfet_01v8
-OXIDE = 8.33e-3             # F/m2, the PDK's 4.1 nm gate oxide
 HD3_FREQUENCY = 1e5
 HD3_AMPLITUDES = (0.2, 0.1, 0.05)
 HD3_PERIODS = 4
@@ -145,9 +140,9 @@ def main():
         _, comparator_log = first["comparator"].result()
         threshold = blocks.printed(comparator_log, "comparator_threshold_v")
         width, length = comparator_pair()
-        comparator_sigma = calibration.pair_offset(width, length, MATCHING)
+        comparator_sigma = calibration.pair_offset(width, length)
         noise_sigma = float(np.hypot(calibration.integrator_noise(cs, CH, CYCLES, temp),
-                                     calibration.pair_noise(width, length, OXIDE, temp)))
+                                     calibration.pair_noise(width, length, temp)))
         loop = calibration.Loop(
             cell=fitted, sign=sign, vb_high=dac.high, vb_low=dac.low,
             cs=printed["standin_cs_pf"] * 1e-12, fclk=FCLK,

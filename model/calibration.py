@@ -22,6 +22,8 @@ from model.dac import CODES
 
 BITS = 6
 BOLTZMANN = 1.380649e-23
+MATCHING = 4.75e-3          # V um, the PDK's Vt matching of nfet_01v8
+OXIDE = 8.33e-3             # F/m2, the PDK's 4.1 nm gate oxide
 
 
 @dataclass(frozen=True)
@@ -105,12 +107,12 @@ def integrator_noise(cs, ch, cycles, temp):
     return float(np.sqrt(4 * cycles * kt / cs) * cs / ch)
 
 
-def pair_offset(width, length, matching):
+def pair_offset(width, length, matching=MATCHING):
     """Pelgrom offset sigma of a differential pair: matching in V um."""
     return float(np.sqrt(2.0) * matching / np.sqrt(width * length))
 
 
-def pair_noise(width, length, oxide, temp):
+def pair_noise(width, length, temp, oxide=OXIDE):
     """kT/C of the pair's gate capacitance, both sides, as the comparator's
     input noise. It is an estimate: ngspice devices are silent in transient
     and the StrongARM has no small-signal operating point."""

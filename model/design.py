@@ -44,9 +44,9 @@ def loop_table(path):
     """The table that the search's testbench reads: loop constants, then the
     master's chord Gm at each code with half low and high."""
     low, high = nominal_vb()
-    comparator = 3 * calibration.pair_offset(PAIR_WIDTH, PAIR_LENGTH, 4.75e-3)
+    comparator = 3 * calibration.pair_offset(PAIR_WIDTH, PAIR_LENGTH)
     noise = float(np.hypot(calibration.integrator_noise(CS, CH, CYCLES, TEMP),
-                           calibration.pair_noise(PAIR_WIDTH, PAIR_LENGTH, 8.33e-3, TEMP)))
+                           calibration.pair_noise(PAIR_WIDTH, PAIR_LENGTH, TEMP)))
     loop = calibration.Loop(cell=nominal_cell(), sign=1.0, vb_high=high, vb_low=low, cs=CS,
                             fclk=FCLK, vref=VREF, dout_zero=0.0, gain=1.0)
     lines = ["# loop table of the nominal design, written by python3 -m model loop-table",

@@ -20,8 +20,8 @@ DRAWS = 1000
 TARGETS = 400
 REPEATS = 20
 
-# matching of the drawn devices, the PDK's Vt coefficient in V um
-MATCHING = 4.75e-3
+# matching of the drawn devices
+MATCHING = calibration.MATCHING
 QUAD_AREA = 2 * 1.75 * 8        # um2, each quad device in two halves
 FOLLOWER_AREA = 3 * 6           # um2, level shifter MC
 DIODE_AREA = 8 * 1.5            # um2, level shifter MD
@@ -93,7 +93,7 @@ def record_spread(values, out):
         loop.vb_low[min(code + 1, 63)] - loop.vb_low[max(code - 1, 0)])
     sigma_vb = vb_sigma()
     comparator = values["comparator_sigma"]
-    ota = calibration.pair_offset(OTA_WIDTH, OTA_LENGTH, MATCHING)
+    ota = calibration.pair_offset(OTA_WIDTH, OTA_LENGTH)
     table = loop.tabulated()
     master_slope = np.gradient(table.master_table, loop.vb_high)
     slave = np.array([loop.slave_gm(code) for code in range(64)])

@@ -174,7 +174,7 @@ def test_search_with_offset_moves_one_code():
 
 
 def test_pelgrom_and_ktc():
-    assert calibration.pair_offset(16, 1, 4.75e-3) == pytest.approx(1.679e-3, rel=1e-3)
+    assert calibration.pair_offset(16, 1) == pytest.approx(1.679e-3, rel=1e-3)
     assert calibration.integrator_noise(2e-12, 2e-12, 1, 27) == pytest.approx(
         2 * np.sqrt(1.380649e-23 * 300.15 / 2e-12), rel=1e-9)
 
