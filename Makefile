@@ -22,11 +22,16 @@ check: cosim layout test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, and a failure of either fails the check.
+# Both configurations run at once, because the core's three corners leave
+# most cores idle, and a failure of either fails the check.
 signoff: cosim layout
+	mkdir -p build
 	status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CORE) || status=1; \
+	$(SIGNOFF) run $(CONFIG) > build/signoff_filter.log 2>&1 & filter=$$!; \
+	$(SIGNOFF) run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
+	wait $$filter || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff_filter.log build/signoff_core.log; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

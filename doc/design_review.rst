@@ -96,8 +96,10 @@ fix that the architecture took and the test or run that covers each.
      - Unclocked HD3 runs with tight tolerances and a floor check.
      - ``model`` runs the trimmed filter unclocked at 200, 100 and 50 mVpp
        (reltol 1e-7, fixed 2 ns step, four whole periods) and prints
-       hd3_halving_db, the drop from 100 to 50 mVpp: 11.0 dB at tt, and
-       11.0 dB in the model, so the floor is not reached. From 200 to
+       hd3_halving_db, the drop from 100 to 50 mVpp, held by the project's
+       row model_hd3_floor (at least 9 dB): 11.0 dB at tt, and 11.0 dB in
+       the model, so the floor is not reached (clean-clone CI of commit
+       d0c8ff1). From 200 to
        100 mVpp the drop is 8.2 dB, because the fifth-order term of the
        flattened cell opposes the third. A 1 ns step gave the same HD3 to
        0.01 dB (plain ngspice run of the same deck at code 33).

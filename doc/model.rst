@@ -102,11 +102,35 @@ two halvings        1e-7, fixed 2 ns step, four whole periods
 ==============
 
 The bench ``model`` runs at tt in every ``signoff run``. Its figures from
-RUN are listed in the following table. The transistor column comes from the
-same run, with the drawn core extracted (capacitance only) and every other
-block from its schematic.
+the clean-clone ``bash .ci/run`` of commit d0c8ff1 are listed in the
+following table, beside the transistor figures of the same run. The
+transistors ran with the drawn core extracted (capacitance only) and every
+other block from its schematic.
 
-FIGURES
+==========================================  ===========  ==================
+Figure                                      Model        Transistors
+==========================================  ===========  ==================
+Selected code                               34           33 (``trimmed``)
+Cutoff at that code (MHz)                   1.0259       1.0115 at code 33
+Gm deviation over +/-150 mV (%)             0.45         0.32 at code 33
+Output noise, 1 kHz to 1 MHz (uVrms)        176.9        180.6 at code 33
+HD3, 100 kHz, 200 mVpp (dBc)                -89.05       -88.34 at code 34
+HD3, 100 mVpp (dBc)                         -94.68       -96.52 at code 34
+HD3, 50 mVpp (dBc)                          -105.68      -107.55 at code 34
+HD3 drop from 100 to 50 mVpp (dB)           11.0         11.0
+==========================================  ===========  ==================
+
+The model's HD3 is 0.71 dB above the transistors' at 200 mVpp (row
+model_agreement, met), and the drop of 11.0 dB from 100 to 50 mVpp (row
+model_hd3_floor, at least 9 dB) shows that the transistor run is clear of
+the solver's floor. From 200 to 100 mVpp the drop is only 8.2 dB, in the
+model too, because at these amplitudes the fifth-order term of the flattened
+cell opposes the third. The model's balance code is 34.13, so its search
+selects 34 where the transistor calibration selects 33. The second fit
+leaves 0.24 ppm rms of the sweep's largest current, the first 0.14%. The
+DAC's step is 7.03 mV with 0.31 of a step of worst integral nonlinearity,
+the comparator's systematic offset is -0.06 mV, and the decision noise is
+0.52 mV rms against about 18 mV for half a step.
 
 4. Records
 ==========
@@ -114,9 +138,34 @@ FIGURES
 The records too long for CI read the parameters that a model bench run wrote
 (``parameters.json``). ``make model-run`` runs the model bench at tt and then
 ``make model-records``, which writes ``build/records/``. Each record below is
-a model figure.
+a model figure, from ``make model-records`` on the model bench folder of the
+run of section 3.
 
-RECORDS
+HD3 against amplitude at 100 kHz and against frequency at 200 mVpp is
+listed in the following table, in dBc.
+
+=====================  ========  ========  ========  ========  ========  ========  ========
+Amplitude (mVpp)       50        71        100       141       200       283       400
+HD3 at 100 kHz         -105.7    -99.9     -94.7     -90.3     -89.1     -87.2     -65.1
+Frequency (kHz)        10        20        50        100       200       500       1000
+HD3 at 200 mVpp        -109.3    -103.3    -95.3     -89.1     -82.7     -78.5     -81.6
+=====================  ========  ========  ========  ========  ========  ========  ========
+
+Every point meets the specification's -40 dBc. HD3 rises steeply from
+283 to 400 mVpp, where the cell's fifth-order term takes over.
+
+Over 1,000 draws of the parameters' mismatch the trimmed cutoff has a mean
+of 1.0205 MHz and a sigma of 1.05%, and 99.9% of the draws lie within 5%
+(least 0.982 MHz, greatest 1.054 MHz, codes 33 and 34). Each draw moves the
+master's and each filter cell's V_B by 1.54 mV rms (the quad's pair and its
+two shifters), the comparator by 1.68 mV, the integrator's OTA by 1.50 mV
+through the planted-offset sensitivity of ``integrator_cal``, and C1, C2 and
+Cs by 0.1% each, an assumed matching of capacitors of many MIM units. The one
+draw in 1,000 outside 5% is high, at 1.054 MHz.
+
+Over 400 targets across the code range and 20 searches each with the
+decision noise, 98.4% of the 8,000 searches returned the noiseless code,
+1.6% a neighbour, and none a code further away.
 
 5. Limits of the model
 ======================

@@ -38,62 +38,45 @@ calibration blocks down, and the filter runs unclocked.
 
 ## 1. Results
 
-The rows of the specification and of the project are listed in the
-following table at each corner: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
--40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C). The figures
-come from `bash .ci/run` on a clean clone of commit 60408fa, whose two
-`signoff run`s ended `SIGNOFF OPEN` (filter, only model_agreement open) and
-`SIGNOFF PASS` (drawn core). In the source column, "extracted core" means that the
-four filter transconductors and their CMFB blocks ran from the netlist
-extracted from the layout (capacitance only) and every other block from its
-schematic, and "schematic" means schematic netlists with junction areas and
-estimated wire loads. signoff prints such mixed runs as met on the
-schematic. No figure comes from the model, which is not built yet.
+Every row of the specification and of the project is met at the sign-off
+corners and over the mismatch samples, and the pending list is empty. The
+Claritytune Datasheet (doc/datasheet.md) lists each row with its least,
+typical and greatest figure, its source and its run, and the Claritytune
+Model (doc/model.rst) compares the model with the transistors. The main
+figures of the clean-clone `bash .ci/run` of commit d0c8ff1, whose two
+`signoff run`s ended `SIGNOFF PASS`, are listed in the following table.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| cutoff after trim | 0.95 to 1.05 MHz | 1.0115 (code 33) | 1.0087 (code 39) | 1.0232 (code 26) | extracted core | met |
-| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9905 to 1.0293 (codes 32 to 36) | | | extracted core | met |
-| Gm deviation over +/-150 mV, at the selected code | at most 10% | 0.32% | 7.37% | 1.32% | extracted core | met |
-| Gm deviation of the drawn core, worst cell at codes 26, 33 and 39 (core configuration) | at most 10% | 1.65% | 7.29% | 1.48% | extracted | met |
-| HD3, 100 kHz at 200 mVpp | at most -40 dBc | -86.8 dBc | -61.2 dBc | -74.8 dBc | extracted core with the Verilator model | met |
-| output noise, 1 kHz to 1 MHz | at most 200 uVrms | 180.6 (27 C), 178.2 (85 C) | | | extracted core, .noise estimate | met |
-| output noise, stretch | at most 150 uVrms | 180.6 | | | extracted core, .noise estimate | missed (stretch) |
-| supply current | at most 650 uA | 446.5 uA (calibration window) | | | extracted core | met |
-| calibration time | at most 25 us | 22.0 us | 22.0 us | 22.0 us | extracted core with the Verilator model | met |
-| whole circuit passes the tone | -1 to 1 dB | -0.17 dB | -0.14 dB | -0.19 dB | extracted core with the Verilator model | met |
-| CMFB phase margin | at least 45 deg | 91.7 | 91.1 | 98.0 | schematic | met |
-| shifter replica loop phase margin | at least 45 deg | 65.0 | 69.0 | 61.9 | schematic | met |
-| integrator loop phase margin | at least 45 deg | 66.2 | 69.6 | 59.2 | schematic | met |
-| bias start-up | at most 3 us | 0.95 us | 0.96 us | 0.91 us | schematic | met |
-| model HD3 against transistors | at most 3 dB | | | | model | pending, not built |
-| search bench failures | 0 | 0 | | | RTL in Verilator | met |
-| unknown outputs after reset | 0 | 0 | | | RTL in Icarus | met |
-| setup and hold slack, routed search | at least 0 ns | 194.4 ns, 0.208 ns | | | OpenROAD, slow and fast, 5% derate | met |
-| route and antenna violations | 0 | 0 | | | OpenROAD | met |
-| integrator threshold shift for a 5 mV OTA offset (project) | at most 0.5% | 0.28% | | | schematic | met |
-| Cs packet error (project) | within 0.5% | 0.40% | 0.21% | 0.47% | schematic | met |
-| master against filter cell Gm, code 32 (project) | within 1% | -0.05% | -0.07% | -0.04% | schematic | met |
-| master output common mode under its own CMFB (project) | 1.2 to 1.4 V | 1.311 V | 1.285 V | 1.379 V | schematic | met |
-| V_B against the DAC's I R, code 32 (project) | within 2% | 0.27% | 0.83% | 0.07% | schematic | met |
-| quad saturation margin, input 1.2 to 1.4 V (project) | at least 100 mV | 179 mV | 141 mV | 227 mV | schematic | met |
-| node common mode vcm (project) | 1.28 to 1.32 V | 1.300 V | 1.300 V | 1.300 V | schematic | met |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| cutoff after trim | 0.95 to 1.05 MHz | 1.0115 (code 33) | 1.0087 (code 39) | 1.0232 (code 26) | extracted core |
+| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 1.0064 to 1.0397 (codes 31 to 35) | | | extracted core |
+| Gm deviation over +/-150 mV at the selected code | at most 10% | 0.32% | 7.37% | 1.32% | extracted core |
+| HD3, 100 kHz at 200 mVpp | at most -40 dBc | -86.8 dBc | -61.2 dBc | -74.8 dBc | extracted core with the Verilator model |
+| output noise, 1 kHz to 1 MHz | at most 200 uVrms | 180.6 (27 C), 182.9 (85 C) | | | extracted core, .noise estimate |
+| supply current | at most 650 uA | 446.5 uA | | | extracted core |
+| calibration time | at most 25 us | 22.0 us | 22.0 us | 22.0 us | extracted core with the Verilator model |
+| model HD3 against transistors | within 3 dB | 0.71 dB (-89.05 against -88.34 dBc, code 34) | | | model and extracted core |
+| model HD3, stretch | at most -45 dBc | -89.05 dBc | | | model |
+| output noise, stretch | at most 150 uVrms | 180.6 uVrms | | | missed, gates nothing |
 
 The drawn core passes Magic DRC, KLayout DRC and netgen LVS, and the
 planted layout fault is caught by LVS. The crossings of the specification's
-ranges are recorded in doc/crossings.rst, where every crossing meets the
-cutoff with its code inside 2 to 61.
+ranges are recorded in doc/crossings.rst.
 
 ![Drawn gm_core, 585 x 99 um (written by layout/plot_gm_core.py from the GDS that layout/gm_core.py draws)](doc/gm_core_layout.png)
 
-### 1.1 Open items
+### 1.1 Release runs
 
-The model, the planted circuit fault that moves a model figure and the
-datasheet are not built yet. The Cs packet error is 0.52% at ff, 1.9 V,
--40 C with low passives, over the 0.5% that the project's row holds at the
-sign-off corners. Each stands in `signoff/pending` with its figure. The
-narrowest cutoff margin among the crossings is 1.048 MHz at ff, 1.9 V,
--40 C with low passives (doc/crossings.rst).
+`signoff run signoff/claritytune.toml --release` on the working tree between
+commits a3ae564 and 1a25a5f ended
+
+    SIGNOFF FAIL claritytune (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+because the pending list still held the row model_agreement, which that run
+met (0.71 dB). `signoff run signoff/claritytune_core.toml --release` on the
+same tree ended
+
+    SIGNOFF PASS claritytune_core: 6 passed; not applicable: lef, rebuilt, goals
 
 ## 2. Using the IP
 
@@ -173,9 +156,10 @@ with the clock stopped, because ngspice has no periodic noise analysis.
 One calibration transient at tt took 169 s of transient analysis (27,276
 time points) in `trimmed` and the whole bench at tt 309 s, against 9 to 16
 minutes for one calibration of the first cut. The clean-clone `bash
-.ci/run` of commit 60408fa took 19 min 49 s of wall time and 86 minutes of
-user CPU time on 8 cores. The rows of the filter's `signoff run` took 552 s
-of it and those of the core's 578 s.
+.ci/run` of commit d0c8ff1, with the two configurations run one after the
+other, took 24 min 38 s of wall time and 123 minutes of user CPU time on 8
+cores. The rows of the filter's `signoff run` took 826 s of it and those of
+the core's 532 s. `make signoff` now runs the two configurations at once.
 
 ## 4. Repository
 

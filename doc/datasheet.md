@@ -107,9 +107,45 @@ tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff,
 the four filter transconductors and their CMFB blocks ran from the netlist
 extracted from the layout (capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads, and "model" means
-the model of the Claritytune Model. The figures come from RUN.
+the model of the Claritytune Model. The figures come from the clean-clone
+`bash .ci/run` of commit d0c8ff1, whose two `signoff run`s ended
+`SIGNOFF PASS`. The status column is signoff's own, which prints a run that
+mixes extracted and schematic netlists as met on the schematic.
 
 <!-- rows: written by doc/datasheet_table.py, do not edit by hand -->
+| Row | Condition | Limit | Min | Typical | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| cutoff | -3 dB cutoff after calibration, extracted transconductors | 0.95 to 1.05 | 1.009 | 1.012 | 1.023 | MHz | extracted core | met on the schematic |
+| cutoff_mismatch | -3 dB cutoff after calibration, fixed-seed mismatch of master and slaves | 0.95 to 1.05 | 1.006 |  | 1.04 | MHz | extracted core | met on the schematic |
+| gm_deviation | transconductor Gm deviation over a +/-150 mV differential DC sweep, extracted | at most 10 | 0.3242 | 0.3242 | 7.374 | % | extracted core | met on the schematic |
+| hd3 | HD3 of a 100 kHz tone at 200 mVpp differential, transistors and logic | at most -40 | -86.79 | -86.79 | -61.18 | dBc | extracted core | met on the schematic |
+| noise | output noise 1 kHz to 1 MHz, .noise with the clock stopped | at most 200 | 180.6 | 180.6 | 182.8 | uVrms | extracted core | met on the schematic |
+| noise_stretch | output noise 1 kHz to 1 MHz, stretch goal | at most 150 | 180.6 | 180.6 | 182.8 | uVrms | extracted core | missed on the schematic (stretch) |
+| supply_current | mean supply current, the larger of the calibration and filtering windows | at most 650 | 446.5 | 446.5 | 446.5 | uA | extracted core | met on the schematic |
+| calibration_time | reset release to calibration done | at most 25 | 22 | 22 | 22 | us | extracted core | met on the schematic |
+| function_typical | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.1672 | -0.1672 | -0.1672 | dB | extracted core | met on the schematic |
+| function | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.1851 | -0.1672 | -0.143 | dB | extracted core | met on the schematic |
+| cmfb_phase_margin | common-mode feedback loop phase margin, loaded by the filter | at least 45 | 91.15 | 91.67 | 98.01 | deg | schematic | met on the schematic |
+| shifter_phase_margin | level-shifter replica loop phase margin | at least 45 | 61.94 | 65.03 | 68.95 | deg | schematic | met on the schematic |
+| integrator_phase_margin | calibration integrator loop phase margin, with Ch and Cs attached | at least 45 | 59.16 | 66.21 | 69.58 | deg | schematic | met on the schematic |
+| bias_startup | bias within 2% of its final value after the supply ramp ends | at most 3 | 0 | 0.9522 | 0.9594 | us | schematic | met on the schematic |
+| model_agreement | model HD3 against the transistors' HD3, magnitude of the difference | at most 3 | 0.7076 | 0.7076 | 0.7076 | dB | model and extracted core | met on the schematic |
+| model_hd3_stretch | model HD3, stretch goal | at most -45 | -89.05 | -89.05 | -89.05 | dBc | model | met on the schematic (stretch) |
+| logic_bench | self-checking search bench around the model, failed checks | at most 0 | 0 | 0 | 0 |  | RTL | met |
+| logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL | met |
+| flow_setup_slack | worst setup slack of the routed search logic, slow and fast corners | at least 0 | 194.4 | 194.4 | 194.4 | ns | routed block | met |
+| flow_hold_slack | worst hold slack of the routed search logic, slow and fast corners | at least 0 | 0.208 | 0.208 | 0.208 | ns | routed block | met |
+| flow_route_violations | detailed-route and antenna violations of the routed search logic | at most 0 | 0 | 0 | 0 |  | routed block | met |
+| model_hd3_floor | drop of the transistors' HD3 from 100 to 50 mVpp, unclocked trimmed filter | at least 9 | 11.02 | 11.02 | 11.02 | dB | extracted core | met on the schematic |
+| cell_gm_deviation | unit cell Gm deviation over +/-150 mV at code 32, the specification's Gm deviation limit | at most 10 | 0.2034 | 0.2034 | 5.892 | % | schematic | met on the schematic |
+| integrator_offset_shift | decision threshold moved by a 5 mV OTA offset, against 5% without chopping | at most 0.5 | 0.2926 | 0.2926 | 0.2926 | % | schematic | met on the schematic |
+| integrator_packet_error | charge of one Cs packet against fclk Cs times the reference the master sees, balanced and half a step either way | -0.5 to 0.5 | 0.09056 | 0.269 | 0.3131 | % | schematic | met on the schematic |
+| gm_ratio | master Gm at the reference common mode against a filter cell at vcm, code 32 | -1 to 1 | -0.07474 | -0.05134 | -0.04408 | % | schematic | met on the schematic |
+| master_common_mode | master output common mode under its own CMFB, inside the input range that keeps the quad saturated | 1.2 to 1.4 | 1.285 | 1.311 | 1.379 | V | schematic | met on the schematic |
+| dac_vb_error | shifter V_B in the loaded filter against the DAC's I R, code 32 | -2 to 2 | 0.0692 | 0.2698 | 0.8282 | % | schematic | met on the schematic |
+| quad_saturation_margin | worst vds - vdsat of the quad over an input common mode of 1.2 to 1.4 V | at least 100 | 141.2 | 178.9 | 227 | mV | schematic | met on the schematic |
+| vcm_level | node common mode taken from the reference pins | 1.28 to 1.32 | 1.3 | 1.3 | 1.3 | V | schematic | met on the schematic |
+| core_gm_deviation | Gm deviation over a +/-150 mV differential DC sweep, extracted core, worst of its transconductors at the codes that the bench sets across the range that the search selects | at most 10 | 0.1446 | 1.651 | 7.292 | % | extracted | met |
 <!-- end of rows -->
 
 The output noise is an estimate from `.noise` on the filter path with the
@@ -120,7 +156,8 @@ nothing.
 ## 8. Typical curves
 
 The curves below are written by doc/plots.py (`make datasheet-plots`) from
-the same run and from the model's records.
+the same run and from the model's records of its model bench (`make
+model-records`).
 
 ![Trimmed response at the three corners](response.png)
 
@@ -138,7 +175,7 @@ The drawn core holds the four filter transconductors and their two CMFB
 blocks in 585 x 99 um. It passes Magic DRC, KLayout DRC and netgen LVS. The
 capacitors, the DAC, the bias and the calibration blocks are not drawn yet.
 The search, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow,
-takes AREA um2 of core area with CELLS cells.
+takes 3442 um2 of core area with 191 cells (tap cells included, fillers not), in the same run.
 
 ![Drawn gm_core](gm_core_layout.png)
 
@@ -162,4 +199,9 @@ The following were not run or are estimates.
 - Only the transconductor core is drawn. The capacitors, the DAC, the bias
   and the calibration blocks are simulated from their schematics with
   estimated wire loads.
-- RELEASE
+- `signoff run signoff/claritytune.toml --release` on the working tree
+  between commits a3ae564 and 1a25a5f ended `SIGNOFF FAIL claritytune (not
+  signed off): 2 passed; failed: spec`, only because the pending list still
+  held the model_agreement row, which that run met. `signoff run
+  signoff/claritytune_core.toml --release` on the same tree ended `SIGNOFF
+  PASS claritytune_core: 6 passed; not applicable: lef, rebuilt, goals`.
