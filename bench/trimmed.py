@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.figures import cutoff_3db, gm_deviation, integrated_noise  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
+from model.blocks import CELL  # noqa: E402
 
 CODE_BITS = 6
 CALIBRATION_END = 25e-6
@@ -133,14 +134,7 @@ wrdata noise.txt onoise_spectrum"""
 def cell_deck(code):
     return header(f"trimmed: cell DC at code {code}") + f"""
 {coded_bias(code)}
-xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
-xcm outp outn cmc vcm ib3 vdd 0 cmfb
-xtwin inp2 inn2 outp2 outn2 pg ns cmc vcasn ib4 vdd 0 gm_cell
-vtwin inp2 0 1.3
-vtwinn inn2 0 1.3
-vtwop outp2 0 1.3
-vtwon outn2 0 1.3
-
+{CELL}
 vid id 0 0
 bip ip 0 v=1.3+v(id)/2
 bin in 0 v=1.3-v(id)/2

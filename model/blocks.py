@@ -56,11 +56,22 @@ xbias refp refn vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12
 xdac c0 c1 c2 c3 c4 c5 half ib0 ns pg pg vcm vdd 0 trim_dac""" % {"root": ROOT}
 
 
+# The cell and its CMFB as in the gm_cell testbench. The CMFB was sized for
+# two cells, so a second one holds the same load.
+CELL = """xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
+xcm outp outn cmc vcm ib3 vdd 0 cmfb
+xtwin inp2 inn2 outp2 outn2 pg ns cmc vcasn ib4 vdd 0 gm_cell
+vtwin inp2 0 1.3
+vtwinn inn2 0 1.3
+vtwop outp2 0 1.3
+vtwon outn2 0 1.3
+"""
+
+
 # ----------------------------------------------------------------------------
 # Cell: V_B at every code, Iout(Vin) at some
 # ----------------------------------------------------------------------------
-# The cell and its CMFB as in the gm_cell testbench, with the outputs held
-# at the common mode. V_B is read at every code with half low (the filter)
+# The outputs are held at the common mode. V_B is read at every code with half low (the filter)
 # and high (the master during the search), the DC sweep at the listed codes.
 def _set_code(code, half):
     """Control lines that set the bit and half sources without a reset,
@@ -100,14 +111,7 @@ destroy"""
 .param code=0
 .param half=0
 {BIAS}
-xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
-xcm outp outn cmc vcm ib3 vdd 0 cmfb
-xtwin inp2 inn2 outp2 outn2 pg ns cmc vcasn ib4 vdd 0 gm_cell
-vtwin inp2 0 1.3
-vtwinn inn2 0 1.3
-vtwop outp2 0 1.3
-vtwon outn2 0 1.3
-
+{CELL}
 vid id 0 0
 bip ip 0 v=1.3+v(id)/2
 bin in 0 v=1.3-v(id)/2
@@ -200,14 +204,7 @@ def noise_deck(code):
 .param code={code}
 .param half=0
 {BIAS}
-xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
-xcm outp outn cmc vcm ib3 vdd 0 cmfb
-xtwin inp2 inn2 outp2 outn2 pg ns cmc vcasn ib4 vdd 0 gm_cell
-vtwin inp2 0 1.3
-vtwinn inn2 0 1.3
-vtwop outp2 0 1.3
-vtwon outn2 0 1.3
-
+{CELL}
 vicm icm 0 1.3
 vid id 0 dc 0 ac 1
 eip inp icm id 0 0.5

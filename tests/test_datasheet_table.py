@@ -20,14 +20,17 @@ def test_missing_run_fails(tmp_path, capsys):
     assert "values.csv is missing" in capsys.readouterr().err
 
 
-def test_row_missing_from_the_run_fails(tmp_path, capsys):
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
-    (tmp_path / "table.md").write_text("| a |\n|---|\n")
-    sheet = tmp_path / "sheet.md"
+def run_on(folder, values):
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    (folder / "table.md").write_text("| a |\n|---|\n")
+    sheet = folder / "sheet.md"
     sheet.write_text(f"{datasheet_table.BEGIN}\n{datasheet_table.END}\n")
-    status = datasheet_table.main(["--filter-spec", str(tmp_path), "--core-spec", str(tmp_path),
-                                   "--datasheet", str(sheet)])
-    assert status == 1
+    return datasheet_table.main(["--filter-spec", str(folder), "--core-spec", str(folder),
+                                 "--datasheet", str(sheet)])
+
+
+def test_row_missing_from_the_run_fails(tmp_path, capsys):
+    assert run_on(tmp_path, "") == 1
     assert "no value of row" in capsys.readouterr().err
 
 
@@ -40,11 +43,5 @@ def test_limits_read_both_ways():
 
 
 def test_row_without_status_fails(tmp_path, capsys):
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ncutoff,tt,1.0,MHz,schematic\n")
-    (tmp_path / "table.md").write_text("| a |\n|---|\n")
-    sheet = tmp_path / "sheet.md"
-    sheet.write_text(f"{datasheet_table.BEGIN}\n{datasheet_table.END}\n")
-    status = datasheet_table.main(["--filter-spec", str(tmp_path), "--core-spec", str(tmp_path),
-                                   "--datasheet", str(sheet)])
-    assert status == 1
+    assert run_on(tmp_path, "cutoff,tt,1.0,MHz,schematic\n") == 1
     assert "no status of cutoff" in capsys.readouterr().err
