@@ -67,16 +67,18 @@ ranges are recorded in doc/crossings.rst.
 
 ### 1.1 Release runs
 
-`signoff run signoff/claritytune.toml --release` on the working tree between
-commits a3ae564 and 1a25a5f ended
+In the clean clone of commit c3ea9ac, after its `bash .ci/run`,
+`signoff run signoff/claritytune.toml --release` ended
 
-    SIGNOFF FAIL claritytune (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS claritytune: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
-because the pending list still held the row model_agreement, which that run
-met (0.71 dB). `signoff run signoff/claritytune_core.toml --release` on the
-same tree ended
+and `signoff run signoff/claritytune_core.toml --release` ended
 
-    SIGNOFF PASS claritytune_core: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS claritytune_core: 5 passed; not applicable: lock, lef, rebuilt, goals
+
+The lock is not applicable there because a clone has no locked limits
+beside it. In the project's own checkout the core's release run (working
+tree between commits a3ae564 and 1a25a5f) compared the lock and passed it.
 
 ## 2. Using the IP
 
@@ -156,10 +158,11 @@ with the clock stopped, because ngspice has no periodic noise analysis.
 One calibration transient at tt took 169 s of transient analysis (27,276
 time points) in `trimmed` and the whole bench at tt 309 s, against 9 to 16
 minutes for one calibration of the first cut. The clean-clone `bash
-.ci/run` of commit d0c8ff1, with the two configurations run one after the
-other, took 24 min 38 s of wall time and 123 minutes of user CPU time on 8
-cores. The rows of the filter's `signoff run` took 826 s of it and those of
-the core's 532 s. `make signoff` now runs the two configurations at once.
+.ci/run` of commit c3ea9ac, which runs the two configurations at once,
+took 18 min 29 s of wall time and 127 minutes of user CPU time on 8 cores.
+The rows of the filter's `signoff run` took 1011 s and those of the core's
+757 s, side by side. Run one after the other (commit d0c8ff1) the same check
+took 24 min 38 s.
 
 ## 4. Repository
 

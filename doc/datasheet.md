@@ -199,9 +199,5 @@ The following were not run or are estimates.
 - Only the transconductor core is drawn. The capacitors, the DAC, the bias
   and the calibration blocks are simulated from their schematics with
   estimated wire loads.
-- `signoff run signoff/claritytune.toml --release` on the working tree
-  between commits a3ae564 and 1a25a5f ended `SIGNOFF FAIL claritytune (not
-  signed off): 2 passed; failed: spec`, only because the pending list still
-  held the model_agreement row, which that run met. `signoff run
-  signoff/claritytune_core.toml --release` on the same tree ended `SIGNOFF
-  PASS claritytune_core: 6 passed; not applicable: lef, rebuilt, goals`.
+- `signoff run --release` of both configurations in the clean clone of
+  commit c3ea9ac ended `SIGNOFF PASS` (the README gives the last lines).
