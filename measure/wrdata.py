@@ -62,6 +62,31 @@ def read_wrdata(path):
     return _build_table(path, names, data)
 
 
+def read_wrdata_blocks(path):
+    """Tables of a wrdata file written with appendwrite, one per header row."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    blocks = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if not _is_number(words[0]):
+            blocks.append((words, []))
+        elif not blocks:
+            raise MeasureError(f"{path}: first row is not a header of names (set wr_vecnames)")
+        else:
+            blocks[-1][1].append(_parse_row(path, number, words, len(blocks[-1][0])))
+    if not blocks:
+        raise MeasureError(f"{path}: holds no table")
+    for names, rows in blocks:
+        if not rows:
+            raise MeasureError(f"{path}: a table under '{' '.join(names)}' holds no rows")
+    return [_build_table(path, names, np.array(rows)) for names, rows in blocks]
+
+
 def _is_number(word):
     try:
         float(word)

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.figures import integrated_noise, tone_analysis
+from measure.wrdata import read_wrdata, read_wrdata_blocks
 from model import biquad, blocks, calibration, cell, noise
 from model.dac import Dac
 
@@ -45,55 +46,52 @@ def corner_temperature():
 
 
 def sweeps(path):
+    """(Vin, Iout, V_B at 0 V) of each DC sweep of a cell deck."""
     result = []
-    for names, data in blocks.read_blocks(path):
-        if names[1:] != ["iout", "vb"]:
-            raise blocks.BlockError(f"{path}: a block holds {names}, expected iout and vb")
-        voltage, current = data[:, 0], data[:, 1]
-        result.append((voltage, current, float(np.interp(0.0, voltage, data[:, 2]))))
+    for table in read_wrdata_blocks(path):
+        voltage, current = table.scale, table.real("iout")
+        result.append((voltage, current, float(np.interp(0.0, voltage, table.real("vb")))))
     return result
 
 
-def comparator_pair():
-    """W and L of the StrongARM's input devices, from the netlist."""
+# Devices whose matching the model uses, with the number of parallel halves
+MATCHED = {"comparator": ("strongarm", "xinput_p", 1), "quad": ("gm_cell", "XM1A", 2),
+           "follower": ("level_shifter", "XMC", 1), "diode": ("level_shifter", "XMD", 1),
+           "ota": ("integrator", "XM1", 1)}
+
+
+def matched_areas():
+    """Gate area in um2 of each matched device, from the corner's netlist."""
     _, netlist = blocks.corner_files()
     text = netlist.read_text()
-    body = re.search(r"^\.subckt\s+strongarm\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise blocks.BlockError("the netlist has no strongarm")
-    device = re.search(r"^xinput_p\b.*?\bw=(\S+)\s+l=(\S+)", body.group(1),
-                       re.MULTILINE | re.IGNORECASE)
-    if device is None:
-        raise blocks.BlockError("the strongarm has no xinput_p with w and l")
-    return float(device.group(1)), float(device.group(2))
+    areas = {}
+    for name, (subckt, instance, halves) in MATCHED.items():
+        width, length = blocks.device_size(text, subckt, instance)
+        areas[name] = halves * width * length
+    return areas
 
 
 def core_biquad(directory, unit):
     """The biquad from the core's admittances at 10 kHz and 1 MHz, the MIM
     units of biquad.sp and the ADC's input."""
-    tables = {name: blocks.read_table(directory / f"core_{name}.txt") for name in ("in", "n1", "n2")}
+    tables = {name: read_wrdata(directory / f"core_{name}.txt") for name in ("in", "n1", "n2")}
 
-    def at(name, column, frequency):
-        table = tables[name]
-        index = int(np.argmin(abs(table["scale"] - frequency)))
-        return table[column][index], 2 * np.pi * table["scale"][index]
+    def at(drive, current, frequency):
+        """Admittance from a drive to a node's current, and its susceptance
+        as a capacitance."""
+        table = tables[drive]
+        index = int(np.argmin(abs(table.scale - frequency)))
+        value = table.column(current)[index]
+        return value, value.imag / (2 * np.pi * table.scale[index])
 
     low, high = 1e4, 1e6
-    y1in, _ = at("in", "i1", low)
-    y21, _ = at("n1", "i2", low)
-    y11, _ = at("n1", "i1", low)
-    y12, _ = at("n2", "i1", low)
-    y22, _ = at("n2", "i2", low)
-    loss = -y11.real
-    gm = {"g1": y1in.real, "g2": y21.real, "g3a": -y12.real, "g3b": -y22.real - loss}
-    feed = {}
-    for name, (drive, column, sign) in {"g1": ("in", "i1", 1), "g2": ("n1", "i2", 1),
-                                        "g3a": ("n2", "i1", -1)}.items():
-        value, omega = at(drive, column, high)
-        feed[name] = sign * value.imag / omega
-    feed["g3b"] = 0.0
-    c1_core = -at("n1", "i1", high)[0].imag / at("n1", "i1", high)[1]
-    c2_core = -at("n2", "i2", high)[0].imag / at("n2", "i2", high)[1]
+    loss = -at("n1", "i1", low)[0].real
+    gm = {"g1": at("in", "i1", low)[0].real, "g2": at("n1", "i2", low)[0].real,
+          "g3a": -at("n2", "i1", low)[0].real, "g3b": -at("n2", "i2", low)[0].real - loss}
+    feed = {"g1": at("in", "i1", high)[1], "g2": at("n1", "i2", high)[1],
+            "g3a": -at("n2", "i1", high)[1], "g3b": 0.0}
+    c1_core = -at("n1", "i1", high)[1]
+    c2_core = -at("n2", "i2", high)[1]
 
     text = (ROOT / "circuit" / "biquad.sp").read_text()
     units1 = len(re.findall(r"^XC1p\d+ ", text, re.MULTILINE))
@@ -104,10 +102,10 @@ def core_biquad(directory, unit):
                          c2=units2 * unit + c2_core + ADC_LOAD, loss1=loss, loss2=loss)
 
 
-def transistor_hd3(folder):
-    table = blocks.read_table(folder / "hd3.txt")
-    start = blocks.HD3_SETTLE
-    return tone_analysis(table["scale"], table["out"], HD3_FREQUENCY, start=start)["hd3_dbc"]
+def transistor_hd3(path):
+    table = read_wrdata(path)
+    return tone_analysis(table.scale, table.real("out"), HD3_FREQUENCY,
+                         start=blocks.HD3_SETTLE)["hd3_dbc"]
 
 
 # ----------------------------------------------------------------------------
@@ -134,15 +132,15 @@ def main():
         _, integrator_log = first["integrator"].result()
         printed = {name: blocks.printed(integrator_log, name)
                    for name in ("dout_zero_mv", "dout_pos_mv", "dout_neg_mv", "cs_pf",
-                                "packet_error_pct", "threshold_pct", "offset_shift_pct",
+                                "packet_error_pct", "offset_shift_pct",
                                 "standin_cs_pf")}
         cs = printed["cs_pf"] * 1e-12
         _, comparator_log = first["comparator"].result()
         threshold = blocks.printed(comparator_log, "comparator_threshold_v")
-        width, length = comparator_pair()
-        comparator_sigma = calibration.pair_offset(width, length)
+        areas = matched_areas()
+        comparator_sigma = calibration.pair_offset(areas["comparator"])
         noise_sigma = float(np.hypot(calibration.integrator_noise(cs, CH, CYCLES, temp),
-                                     calibration.pair_noise(width, length, temp)))
+                                     calibration.pair_noise(areas["comparator"], temp)))
         loop = calibration.Loop(
             cell=fitted, sign=sign, vb_high=dac.high, vb_low=dac.low,
             cs=printed["standin_cs_pf"] * 1e-12, fclk=FCLK,
@@ -160,12 +158,13 @@ def main():
             name = f"hd3_{amplitude * 1e3:.0f}mvpp"
             second[name] = pool.submit(blocks.run, directory, name,
                                        blocks.hd3_deck(code, amplitude, HD3_FREQUENCY,
-                                                       HD3_PERIODS), True)
+                                                       HD3_PERIODS, name))
 
         second["cell_code"].result()
         ((voltage, current, vb),) = sweeps(directory / "cell_code.txt")
-        shaped, shaped_sign, shape_rms = cell.fit([(voltage, current, vb)], temp, start=fitted)
-        results = {name: future.result() for name, future in second.items()}
+        shaped, _, shape_rms = cell.fit([(voltage, current, vb)], temp, start=fitted)
+        for future in second.values():
+            future.result()
         _, capacitor_log = first["capacitor"].result()
 
     # model figures
@@ -178,12 +177,12 @@ def main():
     sweep = np.linspace(-0.15, 0.15, 121)
     gm_dev = cell.deviation_pct(sweep, cell.output_current(shaped, sweep))
 
-    noise_table = blocks.read_table(directory / "cell_noise.txt")
-    density = noise.output_density(filter_model, noise_table["scale"],
-                                   noise_table["inoise_spectrum"])
-    noise_uvrms = integrated_noise(noise_table["scale"], density) * 1e6
+    noise_table = read_wrdata(directory / "cell_noise.txt")
+    density = noise.output_density(filter_model, noise_table.scale,
+                                   noise_table.real("inoise_spectrum"))
+    noise_uvrms = integrated_noise(noise_table.scale, density) * 1e6
 
-    transistors = {amplitude: transistor_hd3(results[f"hd3_{amplitude * 1e3:.0f}mvpp"][0])
+    transistors = {amplitude: transistor_hd3(directory / f"hd3_{amplitude * 1e3:.0f}mvpp.txt")
                    for amplitude in HD3_AMPLITUDES}
     main_amplitude = HD3_AMPLITUDES[0]
 
@@ -216,6 +215,7 @@ def main():
         "temp": temp, "code": code, "fclk": FCLK, "vref": VREF, "ch": CH, "cycles": CYCLES,
         "cs": loop.cs, "cs_built": cs, "dout_zero": loop.dout_zero, "gain": loop.gain,
         "comparator_threshold": threshold, "comparator_sigma": comparator_sigma,
+        "matched_areas": areas,
         "noise_sigma": noise_sigma,
         "packet_error_pct": printed["packet_error_pct"],
         "offset_shift_pct": printed["offset_shift_pct"],

@@ -19,6 +19,8 @@ from scipy.integrate import solve_ivp
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
+from measure.figures import tone_analysis
+
 CELLS = ("g1", "g2", "g3a", "g3b")
 
 
@@ -70,7 +72,7 @@ def curve_spline(cell_current, gm_cell, span=0.6, points=2401):
 def tone(biquad, curve, amplitude_vpp, frequency, periods=4, settle_periods=3,
          samples_per_period=512):
     """Steady-state differential output of the large-signal biquad for a sine
-    input, sampled on a coherent grid of whole periods."""
+    input, sampled on a uniform grid over whole periods."""
     peak = amplitude_vpp / 2
     omega = 2 * np.pi * frequency
     gm, feed = biquad.gm, biquad.feed
@@ -94,18 +96,11 @@ def tone(biquad, curve, amplitude_vpp, frequency, periods=4, settle_periods=3,
                          atol=1e-15, dense_output=True)
     if not solution.success:
         raise RuntimeError(f"the biquad's transient failed: {solution.message}")
-    time = begin + np.arange(periods * samples_per_period) / (frequency * samples_per_period)
-    return time, solution.sol(time)[1], periods
-
-
-def harmonics(samples, periods):
-    spectrum = np.fft.rfft(samples) * 2.0 / len(samples)
-    fundamental = abs(spectrum[periods])
-    return (fundamental,
-            20 * np.log10(max(abs(spectrum[2 * periods]), 1e-300) / fundamental),
-            20 * np.log10(max(abs(spectrum[3 * periods]), 1e-300) / fundamental))
+    # both ends of the record, so it spans whole periods exactly
+    time = begin + np.arange(periods * samples_per_period + 1) / (frequency * samples_per_period)
+    return time, solution.sol(time)[1]
 
 
 def hd3_dbc(biquad, curve, amplitude_vpp, frequency):
-    _, output, periods = tone(biquad, curve, amplitude_vpp, frequency)
-    return harmonics(output, periods)[2]
+    time, output = tone(biquad, curve, amplitude_vpp, frequency)
+    return tone_analysis(time, output, frequency, start=time[0])["hd3_dbc"]

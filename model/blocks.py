@@ -10,9 +10,9 @@ import re
 import shutil
 import subprocess
 
-import numpy as np
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 64
@@ -233,7 +233,7 @@ HD3_STEP = 2e-9
 HD3_SETTLE = 20e-6
 
 
-def hd3_deck(code, amplitude_vpp, frequency, periods):
+def hd3_deck(code, amplitude_vpp, frequency, periods, name="hd3"):
     stop = HD3_SETTLE + periods / frequency
     return header(f"model: filter HD3 at code {code}, {amplitude_vpp * 1e3:g} mVpp") + f"""
 .include {ROOT}/circuit/biquad.sp
@@ -257,7 +257,7 @@ save v(outp) v(outn) v(inp) v(inn)
 tran {HD3_STEP} {stop} 0 {HD3_STEP}
 let out = v(outp) - v(outn)
 let into = v(inp) - v(inn)
-wrdata hd3.txt out into
+wrdata {name}.txt out into
 .endc
 .end
 """
@@ -332,8 +332,8 @@ def run(directory, name, deck, own_folder=False):
         deck_name = "run.sp"
     else:
         deck_name = f"{name}.sp"
-    for stale in directory.glob(f"{name}*.txt"):
-        stale.unlink()
+    # the cell deck appends its sweeps, so a result left from before must go
+    (directory / f"{name}.txt").unlink(missing_ok=True)
     (directory / deck_name).write_text(deck)
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=directory,
                             capture_output=True, text=True)
@@ -345,12 +345,20 @@ def run(directory, name, deck, own_folder=False):
     return directory, log
 
 
-def run_parallel(directory, jobs, workers):
-    """jobs: name -> (deck, own_folder). Returns name -> (folder, log)."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run, directory, name, deck, own)
-                   for name, (deck, own) in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
+def device_size(netlist, subckt, instance):
+    """W and L in um of one device of a subcircuit in the netlist text."""
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b(.*?)^\.ends", netlist,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise BlockError(f"the netlist has no {subckt}")
+    device = re.search(rf"^{re.escape(instance)}\b.*?\bw=(\S+)\s+l=(\S+)", body.group(1),
+                       re.MULTILINE | re.IGNORECASE)
+    if device is None:
+        raise BlockError(f"{subckt} has no {instance} with w and l")
+    try:
+        return float(device.group(1)), float(device.group(2))
+    except ValueError:
+        raise BlockError(f"{subckt} {instance}: w or l is not a number") from None
 
 
 def printed(log, name):
@@ -367,62 +375,6 @@ def printed(log, name):
 # ----------------------------------------------------------------------------
 # Reading results
 # ----------------------------------------------------------------------------
-def read_blocks(path):
-    """Blocks of a wrdata file, each a header of vector names and its rows.
-    Returns a list of (names, array)."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path} is missing")
-    blocks = []
-    names, rows = None, []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            if names is not None:
-                blocks.append((names, rows))
-            names, rows = words, []
-            continue
-        if names is None or len(values) != len(names):
-            raise BlockError(f"{path}:{number}: a row of {len(values)} values "
-                             f"under a header of {0 if names is None else len(names)}")
-        rows.append(values)
-    if names is not None:
-        blocks.append((names, rows))
-    result = []
-    for names, rows in blocks:
-        if not rows:
-            raise BlockError(f"{path}: a block holds no rows")
-        data = np.array(rows)
-        if not np.all(np.isfinite(data)):
-            raise BlockError(f"{path}: a value is not finite")
-        result.append((names, data))
-    return result
-
-
-def read_table(path):
-    """The only block of a wrdata file, as name -> column. A complex vector
-    (two columns under one name) comes back complex."""
-    blocks = read_blocks(path)
-    if len(blocks) != 1:
-        raise BlockError(f"{path} holds {len(blocks)} blocks, expected 1")
-    names, data = blocks[0]
-    table = {"scale": data[:, 0]}
-    column = 1
-    while column < len(names):
-        name = names[column]
-        if column + 1 < len(names) and names[column + 1] == name:
-            table[name] = data[:, column] + 1j * data[:, column + 1]
-            column += 2
-        else:
-            table[name] = data[:, column]
-            column += 1
-    return table
-
-
 def read_vb_table(log):
     """V_B with half low and high at every code, from the cell deck's log."""
     rows = re.findall(r"^vb_code\s+(\S+)\s+(\S+)\s+(\S+)", log, re.MULTILINE)

@@ -107,14 +107,19 @@ def integrator_noise(cs, ch, cycles, temp):
     return float(np.sqrt(4 * cycles * kt / cs) * cs / ch)
 
 
-def pair_offset(width, length, matching=MATCHING):
-    """Pelgrom offset sigma of a differential pair: matching in V um."""
-    return float(np.sqrt(2.0) * matching / np.sqrt(width * length))
+def device_offset(area, matching=MATCHING):
+    """Pelgrom Vt sigma of one device of gate area in um2: matching in V um."""
+    return float(matching / np.sqrt(area))
 
 
-def pair_noise(width, length, temp, oxide=OXIDE):
+def pair_offset(area, matching=MATCHING):
+    """Offset sigma of a differential pair of two such devices."""
+    return float(np.sqrt(2.0) * device_offset(area, matching))
+
+
+def pair_noise(area, temp, oxide=OXIDE):
     """kT/C of the pair's gate capacitance, both sides, as the comparator's
     input noise. It is an estimate: ngspice devices are silent in transient
     and the StrongARM has no small-signal operating point."""
     kt = BOLTZMANN * (temp + 273.15)
-    return float(np.sqrt(2 * kt / (oxide * width * length * 1e-12)))
+    return float(np.sqrt(2 * kt / (oxide * area * 1e-12)))

@@ -5,10 +5,15 @@
 search's cycle-based testbench a loop with the shape of the real one. The
 model bench takes its own parameters from block testbenches instead."""
 
+from pathlib import Path
+
 import numpy as np
 
 from model import calibration
+from model.blocks import device_size
 from model.cell import Cell
+
+ROOT = Path(__file__).resolve().parent.parent
 
 K_N = 55e-6            # A/V2, each quad device (two halves)
 THETA = 0.2            # 1/V
@@ -23,8 +28,6 @@ FCLK = 4e6             # Hz
 VREF = 0.1             # V
 CYCLES = 8
 TEMP = 27.0
-PAIR_WIDTH = 16.0      # um, StrongARM input device
-PAIR_LENGTH = 1.0      # um
 OTA_OFFSET = 3e-3      # V, three sigma of the integrator's input pair
 UNDECIDED = 1e-3       # V, the StrongARM decides +/-1 mV within the strobe
 
@@ -44,9 +47,11 @@ def loop_table(path):
     """The table that the search's testbench reads: loop constants, then the
     master's chord Gm at each code with half low and high."""
     low, high = nominal_vb()
-    comparator = 3 * calibration.pair_offset(PAIR_WIDTH, PAIR_LENGTH)
+    width, length = device_size((ROOT / "circuit" / "strongarm.sp").read_text(),
+                                "strongarm", "xinput_p")
+    comparator = 3 * calibration.pair_offset(width * length)
     noise = float(np.hypot(calibration.integrator_noise(CS, CH, CYCLES, TEMP),
-                           calibration.pair_noise(PAIR_WIDTH, PAIR_LENGTH, TEMP)))
+                           calibration.pair_noise(width * length, TEMP)))
     loop = calibration.Loop(cell=nominal_cell(), sign=1.0, vb_high=high, vb_low=low, cs=CS,
                             fclk=FCLK, vref=VREF, dout_zero=0.0, gain=1.0)
     lines = ["# loop table of the nominal design, written by python3 -m model loop-table",

@@ -20,12 +20,6 @@ DRAWS = 1000
 TARGETS = 400
 REPEATS = 20
 
-# matching of the drawn devices
-MATCHING = calibration.MATCHING
-QUAD_AREA = 2 * 1.75 * 8        # um2, each quad device in two halves
-FOLLOWER_AREA = 3 * 6           # um2, level shifter MC
-DIODE_AREA = 8 * 1.5            # um2, level shifter MD
-OTA_WIDTH, OTA_LENGTH = 20.0, 1.0
 OFFSET_PLANTED = 5e-3           # V, the integrator testbench's planted offset
 CAP_SIGMA = 0.001               # relative, per capacitor of many MIM units
 
@@ -78,10 +72,12 @@ def record_hd3(values, out):
 # ----------------------------------------------------------------------------
 # Cutoff over mismatch draws
 # ----------------------------------------------------------------------------
-def vb_sigma():
-    """V_B error of one cell: its quad's pair mismatch and its two shifters."""
-    quad = MATCHING / np.sqrt(QUAD_AREA)
-    shifter = np.hypot(MATCHING / np.sqrt(FOLLOWER_AREA), MATCHING / np.sqrt(DIODE_AREA))
+def vb_sigma(areas):
+    """V_B error of one cell: its quad's pair mismatch and its two shifters,
+    from the gate areas that the model bench read from the netlist."""
+    quad = calibration.device_offset(areas["quad"])
+    shifter = np.hypot(calibration.device_offset(areas["follower"]),
+                       calibration.device_offset(areas["diode"]))
     return float(np.hypot(quad, shifter / np.sqrt(2)))
 
 
@@ -91,9 +87,9 @@ def record_spread(values, out):
     code = values["code"]
     slope = (loop.slave_gm(min(code + 1, 63)) - loop.slave_gm(max(code - 1, 0))) / (
         loop.vb_low[min(code + 1, 63)] - loop.vb_low[max(code - 1, 0)])
-    sigma_vb = vb_sigma()
+    sigma_vb = vb_sigma(values["matched_areas"])
     comparator = values["comparator_sigma"]
-    ota = calibration.pair_offset(OTA_WIDTH, OTA_LENGTH)
+    ota = calibration.pair_offset(values["matched_areas"]["ota"])
     table = loop.tabulated()
     master_slope = np.gradient(table.master_table, loop.vb_high)
     slave = np.array([loop.slave_gm(code) for code in range(64)])

@@ -8,7 +8,9 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from model import biquad, blocks, calibration, cell, design, noise, records
+from measure.figures import tone_analysis
+from measure.wrdata import MeasureError
+from model import bench, biquad, blocks, calibration, cell, design, noise, records
 from model.dac import Dac
 
 SQUARE_LAW = cell.Cell(k=55e-6, theta=0.0, vb=0.2, tail=18.75e-6, k5=0.0, vov7=0.2, slope=0)
@@ -95,23 +97,23 @@ def test_node_loss_lowers_the_dc_gain():
     assert abs(lossy.transfer(1.0)) < abs(IDEAL.transfer(1.0)) == pytest.approx(1.0)
 
 
-def test_harmonics_of_a_known_cubic():
-    periods, points = 4, 2048
-    phase = 2 * np.pi * periods * np.arange(points) / points
+def test_hd3_of_a_known_cubic():
+    # the measurement that the model's HD3 goes through
+    time = np.linspace(0.0, 4e-5, 4 * 512 + 1)
     amplitude, cubic = 0.1, -2.0
-    x = amplitude * np.sin(phase)
-    fundamental, hd2, hd3 = biquad.harmonics(x + cubic * x ** 3, periods)
+    x = amplitude * np.sin(2 * np.pi * 1e5 * time)
+    result = tone_analysis(time, x + cubic * x ** 3, 1e5, start=0.0)
     expected = abs(cubic * amplitude ** 3 / 4) / (amplitude + 3 * cubic * amplitude ** 3 / 4)
-    assert hd3 == pytest.approx(20 * np.log10(expected), abs=0.01)
-    assert hd2 < -200
+    assert result["hd3_dbc"] == pytest.approx(20 * np.log10(expected), abs=0.01)
+    assert result["hd2_dbc"] < -150
 
 
 def test_linear_biquad_makes_no_harmonic():
     curve = biquad.curve_spline(lambda v: v, 1.0)
-    time, output, periods = biquad.tone(IDEAL, curve, 0.2, 1e5)
-    fundamental, _, hd3 = biquad.harmonics(output, periods)
-    assert fundamental == pytest.approx(0.1 * abs(IDEAL.transfer(1e5)), rel=1e-6)
-    assert hd3 < -150
+    time, output = biquad.tone(IDEAL, curve, 0.2, 1e5)
+    result = tone_analysis(time, output, 1e5, start=time[0])
+    assert result["amplitude"] == pytest.approx(0.1 * abs(IDEAL.transfer(1e5)), rel=1e-6)
+    assert result["hd3_dbc"] < -150
 
 
 def test_filter_hd3_rises_12_db_per_doubling():
@@ -174,7 +176,7 @@ def test_search_with_offset_moves_one_code():
 
 
 def test_pelgrom_and_ktc():
-    assert calibration.pair_offset(16, 1) == pytest.approx(1.679e-3, rel=1e-3)
+    assert calibration.pair_offset(16.0) == pytest.approx(1.679e-3, rel=1e-3)
     assert calibration.integrator_noise(2e-12, 2e-12, 1, 27) == pytest.approx(
         2 * np.sqrt(1.380649e-23 * 300.15 / 2e-12), rel=1e-9)
 
@@ -192,14 +194,30 @@ def test_noise_of_the_four_cells_at_dc():
 # Block results
 # ----------------------------------------------------------------------------
 def test_missing_block_file_fails(tmp_path):
-    with pytest.raises(blocks.BlockError, match="missing"):
-        blocks.read_blocks(tmp_path / "cell.txt")
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.sweeps(tmp_path / "cell.txt")
 
 
 @pytest.mark.parametrize("name", ["model_short_row.txt", "model_garbled.txt"])
 def test_garbled_block_file_fails(name):
-    with pytest.raises(blocks.BlockError):
-        blocks.read_blocks(CASES / name)
+    with pytest.raises(MeasureError):
+        bench.sweeps(CASES / name)
+
+
+def test_sweep_without_vb_fails(tmp_path):
+    path = tmp_path / "cell.txt"
+    path.write_text(" v-sweep iout\n -0.1 1e-6\n 0.1 2e-6\n")
+    with pytest.raises(MeasureError, match="no column 'vb'"):
+        bench.sweeps(path)
+
+
+def test_device_size_from_a_netlist():
+    text = ".subckt pair a b\nXM1 d a s vss nfet w=16 l=1\n.ends\n"
+    assert blocks.device_size(text, "pair", "XM1") == (16.0, 1.0)
+    with pytest.raises(blocks.BlockError, match="no XM2"):
+        blocks.device_size(text, "pair", "XM2")
+    with pytest.raises(blocks.BlockError, match="no other"):
+        blocks.device_size(text, "other", "XM1")
 
 
 def test_partial_vb_table_fails():
