@@ -2,7 +2,7 @@
 # __init__.py   measurements on ngspice wrdata tables
 # ============================================================================
 
-from measure.wrdata import MeasureError, Table, read_wrdata
+from measure.wrdata import MeasureError, Table, read_wrdata, read_wrdata_blocks
 from measure.figures import (
     cutoff_3db,
     gm_deviation,
@@ -17,6 +17,7 @@ __all__ = [
     "MeasureError",
     "Table",
     "read_wrdata",
+    "read_wrdata_blocks",
     "cutoff_3db",
     "gm_deviation",
     "integrated_noise",

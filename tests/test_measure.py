@@ -17,6 +17,7 @@ from measure import (
     integrated_noise,
     phase_margin,
     read_wrdata,
+    read_wrdata_blocks,
     settling_time,
     tone_analysis,
     tone_gain_db,
@@ -392,3 +393,27 @@ def test_cli_fails_with_message(arguments, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Appended tables
+# ----------------------------------------------------------------------------
+def test_appended_tables_read_in_order(tmp_path):
+    path = tmp_path / "cell.txt"
+    path.write_text(" v-sweep iout vb\n -0.1 1e-6 0.2\n 0.1 3e-6 0.2\n"
+                    " v-sweep iout vb\n -0.1 2e-6 0.3\n 0.1 5e-6 0.3\n 0.2 6e-6 0.3\n")
+    first, second = read_wrdata_blocks(path)
+    assert list(first.column("iout")) == [1e-6, 3e-6]
+    assert list(second.column("vb")) == [0.3, 0.3, 0.3]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" 0.1 1e-6\n", "header"),
+    (" v-sweep iout\n v-sweep iout\n 0.1 1e-6\n", "holds no rows"),
+    ("", "holds no table"),
+])
+def test_appended_tables_refuse_bad_files(tmp_path, text, message):
+    path = tmp_path / "cell.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata_blocks(path)
