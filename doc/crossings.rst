@@ -107,7 +107,7 @@ x_ff_high_passives    0.92    0.74    198.1   -0.05   -0.03   1.336   90.6    69
 The Cs packet error of ``integrator_cal`` was 0.26%, 0.26%, 0.50%, 0.52%,
 0.50% and 0.23% in the order of the table, so it exceeded 0.5% at x_ff_cold.
 Its offset shift stayed between 0.26% and 0.30%. The overlap capacitance of
-the MOS share of Cs was the cause (Claritytune Design Notes, note 2.33).
+the MOS share of Cs was the cause (Claritytune Design Notes, note 2.34).
 After the share was redrawn, ``signoff sim bench/crossings.toml
 integrator_cal`` gave 0.364% at x_ff_cold and 0.331% at
 x_ff_hot_low_supply, and ``signoff sim signoff/claritytune.toml

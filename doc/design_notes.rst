@@ -415,7 +415,19 @@ Cs, the model balances against it, and the next model bench selected code
 34 (balance at 34.2). The packet error row was not affected,
 because it is taken against the Cs built.
 
-2.33 The MOS share of Cs added uncounted overlap charge
+2.33 The model's noise read twice the transistors'
+---------------------------------------------------
+
+The first model bench at tt gave 381 uVrms of output noise against 180.6
+uVrms from ``trimmed``. The cell's noise deck held the outputs through 1 kOhm
+resistors to the common mode, and their own noise current, about 4 pA per
+root hertz, is several times the cell's, so the input-referred density was
+mostly the resistors'. The resistors are now noiseless (noisy=0), which
+leaves the cell, its CMFB and its bias, and the model gave 176.9 uVrms in
+the next run (``signoff sim`` of ``model`` at tt on the working tree of
+commit ba64572).
+
+2.34 The MOS share of Cs added uncounted overlap charge
 -------------------------------------------------------
 
 At ff, 1.9 V, -40 C with low passives the Cs packet error reached 0.52%

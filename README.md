@@ -158,10 +158,10 @@ with the clock stopped, because ngspice has no periodic noise analysis.
 One calibration transient at tt took 169 s of transient analysis (27,276
 time points) in `trimmed` and the whole bench at tt 309 s, against 9 to 16
 minutes for one calibration of the first cut. The clean-clone `bash
-.ci/run` of commit c3ea9ac, which runs the two configurations at once,
-took 18 min 29 s of wall time and 127 minutes of user CPU time on 8 cores.
-The rows of the filter's `signoff run` took 1011 s and those of the core's
-757 s, side by side. Run one after the other (commit d0c8ff1) the same check
+.ci/run` of commit f1e1f34, which runs the two configurations at once,
+took 18 min 3 s of wall time and 129 minutes of user CPU time on 8 cores.
+The rows of the filter's `signoff run` took 998 s and those of the core's
+822 s, side by side. Run one after the other (commit d0c8ff1) the same check
 took 24 min 38 s.
 
 ## 4. Repository
