@@ -4,18 +4,15 @@ dac testbench: V_B of the filter's shifters against the DAC's I R, and vcm
 * ============================================================================
 
 .param code=32
-.param vref=0.1
 
-* supply, code and reference pins
+* supply, code and common mode
 vsup vdd 0 {vdd}
 .include $ROOT/bench/code_bits.sp
-vrefp refps 0 {1.3+vref/2} ac 1
-vrefn refns 0 {1.3-vref/2} ac 1
-rrefp refps refp 1k
-rrefn refns refn 1k
+vvcm vcms 0 1.3 ac 1
+rvcm vcms vcm 1k
 
 * bias and the filter's DAC
-xbias refp refn vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vcm vdd 0 trim_dac
 
 * the four cells of the biquad

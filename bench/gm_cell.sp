@@ -6,18 +6,15 @@ gm_cell testbench: Gm, its deviation, the node loss and the quad's saturation ma
 .param code=32
 .param vcm_in=1.3
 .param vcm_out=1.3
-.param vref=0.1
 
-* supply, code and reference pins
+* supply, code and common mode
 vsup vdd 0 {vdd}
 .include $ROOT/bench/code_bits.sp
-vrefp refps 0 {1.3+vref/2}
-vrefn refns 0 {1.3-vref/2}
-rrefp refps refp 1k
-rrefn refns refn 1k
+vvcm vcms 0 1.3
+rvcm vcms vcm 1k
 
 * bias, DAC, cell and its CMFB
-xbias refp refn vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vcm vdd 0 trim_dac
 xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
 xcm outp outn cmc vcm ib3 vdd 0 cmfb

@@ -23,8 +23,8 @@ rreset  rst_source rst_n 100
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xlogic clk rst_n cmp code0 code1 code2 code3 code4 code5 done
-+ ch_reset chop strobe sc_enable power_down half vdd vss cal_logic
+xlogic clk rst_n 0 cmp code0 code1 code2 code3 code4 code5 done
++ ch_reset chop strobe sc_enable power_down half hold vdd vss cal_logic
 
 * ----------------------------------------------------------------------------
 * Stand-in comparator

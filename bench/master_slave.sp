@@ -21,10 +21,12 @@ vid id 0 0
 bip ip 0 v={vcm_ref}+v(id)/2
 bin in 0 v={vcm_ref}-v(id)/2
 
-* bias, fed from the reference pins
-rrefp ip refp 1k
-rrefn in refn 1k
-xbias refp refn vcm vcasn ib_dac ns ib_g ib_c ib_twin ib5 ib6 ib7
+* reference pins at their stated source, and the common-mode pin
+rrefp ip refp 100
+rrefn in refn 100
+vvcm vcms 0 1.3
+rvcm vcms vcm 1k
+xbias vcm vcasn ib_dac ns ib_g ib_c ib_twin ib5 ib6 ib7
 + ibm_g_on ibm_c_on spare1 spare2 ib12 vdd 0 bias
 
 * ----------------------------------------------------------------------------

@@ -7,14 +7,12 @@ shifter_loop testbench: replica loop gain of the slave trim DAC
 
 .param code=32
 
-* supply, code, reference pins, bias
+* supply, code, common mode, bias
 vsup vdd 0 {vdd}
 .include $ROOT/bench/code_bits.sp
-vrefp refps 0 1.35
-vrefn refns 0 1.25
-rrefp refps refp 1k
-rrefn refns refn 1k
-xbias refp refn vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
+vvcm vcms 0 1.3
+rvcm vcms vcm 1k
+xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pgo pg vcm vdd 0 trim_dac
 
 * the four cells of the biquad and the master

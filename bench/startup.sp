@@ -18,14 +18,13 @@ rfast sfast vddf 2
 cslow vdds 0 100p
 cfast vddf 0 100p
 
-* reference pins, held while the supply ramps
-vrefp refps 0 1.35
-vrefn refns 0 1.25
-rrefp refps refp 1k
-rrefn refns refn 1k
+* common-mode pins, held while the supply ramps
+vvcm vcmsrc 0 1.3
+rvcms vcmsrc vcms 1k
+rvcmf vcmsrc vcmf 1k
 
-xbs refp refn vcms vcasns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 vdds 0 bias
-xbf refp refn vcmf vcasnf f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 vddf 0 bias
+xbs vcms vcasns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 vdds 0 bias
+xbf vcmf vcasnf f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 vddf 0 bias
 
 * block-like loads
 xls0 s0 s0 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -21,6 +21,16 @@ CODE_BITS = 6
 CALIBRATION_END = 25e-6
 RESET_RELEASE = 2e-6
 
+# Reference pins at the weak end of their stated source: 100 Ohm with only
+# 10 pF, where Cs samples a pin that has recovered while the master sees its
+# average.
+REFERENCE_PINS = """vrefp refps 0 1.35
+vrefn refns 0 1.25
+rrefp refps refp 100
+rrefn refns refn 100
+crefp refp 0 10p
+crefn refn 0 10p"""
+
 CONTROL_START = """.control
 set num_threads=1
 set wr_singlescale
@@ -39,11 +49,9 @@ def coded_bias(code):
     return f""".param code={code}
 vsup vdd 0 {{vdd}}
 .include {ROOT}/bench/code_bits.sp
-vrefp refps 0 1.35
-vrefn refns 0 1.25
-rrefp refps refp 1k
-rrefn refns refn 1k
-xbias refp refn vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12
+vvcm vcms 0 1.3
+rvcm vcms vcm 1k
+xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12
 + vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vcm vdd 0 trim_dac"""
 
@@ -53,7 +61,7 @@ def calibration_deck():
 .include {ROOT}/circuit/calibration.sp
 .model cal_search_cosim d_cosim simulation="{ROOT}/build/cosim/cal_search.so"
 
-* supply, clock, reset and reference through source impedances
+* supply, clock, reset, reference and common mode through source impedances
 vsup sup 0 pwl(0 0 {RESET_RELEASE} {{vdd}})
 rsup sup vdd 1
 csup vdd 0 1n
@@ -61,22 +69,19 @@ vclk clks 0 pulse(0 {{vdd}} 1u 1n 1n 124n 250n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {{vdd}})
 rrst rsts rst_n 100
-vrefp refps 0 1.35
-vrefn refns 0 1.25
-rrefp refps refp 1k
-rrefn refns refn 1k
-crefp refp 0 1n
-crefn refn 0 1n
+{REFERENCE_PINS}
+vvcm vcms 0 1.3
+rvcm vcms vcm 1k
 
 * calibration path of the top level alone, with the filter's DAC and the
 * eight filter shifters on pg and ns. The filter's other bias lines go to
 * one diode.
-xbias refp refn vcm vcasn ib_dac ns filter_lines filter_lines filter_lines
+xbias vcm vcasn ib_dac ns filter_lines filter_lines filter_lines
 + filter_lines filter_lines filter_lines ibm_g_on ibm_c_on spare1 spare2 ib_int
 + vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 half ib_dac ns pg pg vcm vdd 0 trim_dac
-xcal clk rst_n refp refn done c0 c1 c2 c3 c4 c5
-+ half pg ns vcasn vcm ibm_g_on ibm_c_on ib_int vdd 0 calibration
+xcal clk rst_n 0 refp refn done c0 c1 c2 c3 c4 c5
++ half hold pg ns vcasn vcm ibm_g_on ibm_c_on ib_int vdd 0 calibration
 xlines filter_lines filter_lines 0 0 sky130_fd_pr__nfet_01v8 w=30 l=4
 + ad=8.7 as=8.7 pd=60.58 ps=60.58
 xshift1 vcm shifted1 pg ns vdd 0 level_shifter

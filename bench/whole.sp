@@ -26,10 +26,12 @@ vrst rsts 0 pwl(0 0 {tramp} 0 {tramp+1n} {vdd})
 rrst rsts rst_n 100
 vrefp refps 0 {vcm_in+vref/2}
 vrefn refns 0 {vcm_in-vref/2}
-rrefp refps refp 1k
-rrefn refns refn 1k
-crefp refp 0 1n
-crefn refn 0 1n
+rrefp refps refp 100
+rrefn refns refn 100
+crefp refp 0 10p
+crefn refn 0 10p
+vvcm vcms 0 {vcm_in}
+rvcm vcms vcm 1k
 
 * tone, 200 mVpp differential
 vinp sigp 0 sin({vcm_in} {atone} {ftone})
@@ -38,7 +40,7 @@ rinp sigp inp 1k
 rinn sign inn 1k
 
 * device under test and the ADC input
-xdut inp inn outp outn clk rst_n refp refn done c0 c1 c2 c3 c4 c5 vdd 0 claritytune
+xdut inp inn outp outn clk rst_n 0 refp refn vcm done c0 c1 c2 c3 c4 c5 vdd 0 claritytune
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 

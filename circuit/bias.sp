@@ -4,7 +4,7 @@
 * I = 1 / (2 K R^2) with K = 4 devices' ratio, so every V_B made from it
 * follows 1/(K_N R). Each ibN sources 5 uA into a block's own diode.
 
-.subckt bias refp refn vcm vcasn ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd vss
+.subckt bias vcm vcasn ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd vss
 
 * constant-gm core
 XM1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -25,11 +25,9 @@ XS3 pb su  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 *   pulls pb down only while n1 is still low
 
 * common mode
-XRCP refp vcm vss sky130_fd_pr__res_high_po w=0.5 l=300
-XRCN vcm refn vss sky130_fd_pr__res_high_po w=0.5 l=300
-*   midpoint of the reference pins, 0.25 uA between them
+* vcm comes from its own pin and drives gates only.
 XCCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-*   keeps the sampling kicks on the reference pins off vcm
+*   keeps the kicks of the Cs bottom-plate followers off the pin
 
 * cascode gate
 * vcasn = vcm - Vgs(M1) + I R + Vgs(cascode), so the quad's drains sit one

@@ -2,8 +2,8 @@
 * calibration.sp   master transconductor loop and the search
 * ============================================================================
 
-.subckt calibration clk rst_n refp refn done code0 code1 code2 code3 code4 code5
-+ half pg ns vcasn vcm ibm_g_on ibm_c_on ib_int vdd vss
+.subckt calibration clk rst_n retune refp refn done code0 code1 code2 code3 code4 code5
++ half hold pg ns vcasn vcm ibm_g_on ibm_c_on ib_int vdd vss
 
 * ----------------------------------------------------------------------------
 * Master transconductor
@@ -33,8 +33,8 @@ XCMP intn intp strobe cmp cmpb vdd vss strongarm
 * Clocking and search
 * ----------------------------------------------------------------------------
 XPH  clk sc_enable phi1 phi1b phi2 phi2b vdd vss phase_gen
-XLOG clk rst_n cmp code0 code1 code2 code3 code4 code5 done
-+ ch_reset chop strobe sc_enable power_down half vdd vss cal_logic
+XLOG clk rst_n retune cmp code0 code1 code2 code3 code4 code5 done
++ ch_reset chop strobe sc_enable power_down half hold vdd vss cal_logic
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -5,6 +5,7 @@
 module cal_search (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       retune,
     input  logic       cmp,
     output logic [5:0] code,
     output logic       done,
@@ -13,7 +14,8 @@ module cal_search (
     output logic       strobe,
     output logic       sc_enable,
     output logic       power_down,
-    output logic       half
+    output logic       half,
+    output logic       hold
 );
 
     // ------------------------------------------------------------------------
@@ -25,16 +27,20 @@ module cal_search (
     localparam logic [3:0] STROBE_STEP = 4'd11;
     localparam logic [5:0] FIRST_TRIAL = 6'b100000;
 
-    typedef enum logic [1:0] {
-        IDLE   = 2'd0,
-        SETTLE = 2'd1,
-        SEARCH = 2'd2,
-        FINISH = 2'd3
+    typedef enum logic [2:0] {
+        IDLE   = 3'd0,
+        SETTLE = 3'd1,
+        SEARCH = 3'd2,
+        FINISH = 3'd3,
+        HOLD   = 3'd4
     } state_t;
 
     state_t     state, state_next;
     logic [3:0] step, step_next;
     logic [2:0] bit_index, bit_index_next;
+    logic       retuning, retuning_next;
+    logic [2:0] retune_sync;
+    logic       retune_rise;
 
     logic [5:0] code_next;
     logic       done_next;
@@ -44,6 +50,21 @@ module cal_search (
     logic       sc_enable_next;
     logic       power_down_next;
     logic       half_next;
+    logic       hold_next;
+
+    // ------------------------------------------------------------------------
+    // Retune request
+    // ------------------------------------------------------------------------
+    // retune comes from the system's clock domain: two flops synchronise it
+    // and the third finds its rising edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            retune_sync <= 3'b000;
+        else
+            retune_sync <= {retune_sync[1:0], retune};
+    end
+
+    assign retune_rise = retune_sync[1] & ~retune_sync[2];
 
     // ------------------------------------------------------------------------
     // Next state
@@ -53,6 +74,7 @@ module cal_search (
         step_next      = step;
         bit_index_next = bit_index;
         code_next      = code;
+        retuning_next  = retuning;
 
         case (state)
             IDLE: begin
@@ -85,8 +107,28 @@ module cal_search (
                 end
             end
 
+            // Only a request seen after done starts a retune. The first cycle
+            // opens the hold switch alone, so the filter's shifter gate is
+            // isolated before the code or half moves.
+            FINISH: begin
+                if (retune_rise) begin
+                    state_next    = HOLD;
+                    retuning_next = 1'b1;
+                end
+            end
+
+            HOLD: begin
+                state_next     = SETTLE;
+                step_next      = 4'd0;
+                bit_index_next = 3'd5;
+                code_next      = FIRST_TRIAL;
+            end
+
             default: ;
         endcase
+
+        if (state_next == FINISH)
+            retuning_next = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -100,6 +142,7 @@ module cal_search (
         sc_enable_next  = 1'b1;
         power_down_next = 1'b0;
         half_next       = 1'b1;
+        hold_next       = retuning_next;
 
         case (state_next)
             SEARCH: begin
@@ -110,6 +153,12 @@ module cal_search (
 
             FINISH: begin
                 done_next       = 1'b1;
+                sc_enable_next  = 1'b0;
+                power_down_next = 1'b1;
+                half_next       = 1'b0;
+            end
+
+            HOLD: begin
                 sc_enable_next  = 1'b0;
                 power_down_next = 1'b1;
                 half_next       = 1'b0;
@@ -128,6 +177,7 @@ module cal_search (
             state      <= IDLE;
             step       <= 4'd0;
             bit_index  <= 3'd5;
+            retuning   <= 1'b0;
             code       <= FIRST_TRIAL;
             done       <= 1'b0;
             ch_reset   <= 1'b1;
@@ -136,10 +186,12 @@ module cal_search (
             sc_enable  <= 1'b0;
             power_down <= 1'b0;
             half       <= 1'b1;
+            hold       <= 1'b0;
         end else begin
             state      <= state_next;
             step       <= step_next;
             bit_index  <= bit_index_next;
+            retuning   <= retuning_next;
             code       <= code_next;
             done       <= done_next;
             ch_reset   <= ch_reset_next;
@@ -148,6 +200,7 @@ module cal_search (
             sc_enable  <= sc_enable_next;
             power_down <= power_down_next;
             half       <= half_next;
+            hold       <= hold_next;
         end
     end
 
