@@ -1,37 +1,65 @@
-whole testbench: power-up, calibration, then a 100 kHz tone
+whole testbench: power-up, calibration on a fast clock, tone, then a retune on the nominal clock
 * ============================================================================
-* whole.sp   whole circuit from the supply ramp to filtering
+* whole.sp   whole circuit from the supply ramp to a retune in service
 * ============================================================================
+* The clock runs 5% fast from power-up, so the first search selects a code B
+* that is wrong for the nominal clock. The clock then returns to 4 MHz and a
+* retune selects code C while the 100 kHz tone keeps running.
 
 .include $ROOT/circuit/biquad.sp
 .include $ROOT/circuit/calibration.sp
 .include $ROOT/circuit/claritytune.sp
 .model cal_search_cosim d_cosim simulation="$ROOT/build/cosim/cal_search.so"
 
-.param tramp=2u
-.param ftone=100k
-.param atone=50m
-.param vcm_in=1.3
-.param vref=0.1
+* ----------------------------------------------------------------------------
+* Power-up order and timing
+* ----------------------------------------------------------------------------
+* supply, then reference and common mode, then clock, then reset release
+.param tramp    = 2u
+.param tref     = 2.2u
+.param tclk     = 2.5u
+.param trelease = 3u
+.param pfast    = {250n/1.05}
+.param pslow    = 250n
+.param tswitch  = {tclk + 160.75*pfast}
+.param tretune  = 42u
+.param tstop    = 90u
+.csparam trelease = {trelease}
+.csparam tretune  = {tretune}
+.csparam tstop    = {tstop}
+
+.param ftone  = 100k
+.param atone  = 50m
+.param vcm_in = 1.3
+.param vref   = 0.1
 
 * supply through its own resistance
 vsup sup 0 pwl(0 0 {tramp} {vdd})
 rsup sup vdd 1
 csup vdd 0 1n
 
-* clock, reset and reference through source impedances
-vclk clks 0 pulse(0 {vdd} 1u 1n 1n 124n 250n)
-rclk clks clk 50
-vrst rsts 0 pwl(0 0 {tramp} 0 {tramp+1n} {vdd})
-rrst rsts rst_n 100
-vrefp refps 0 {vcm_in+vref/2}
-vrefn refns 0 {vcm_in-vref/2}
+* reference and common-mode pins at their stated sources
+vrefp refps 0 pwl(0 0 {tramp} 0 {tref} {vcm_in+vref/2})
+vrefn refns 0 pwl(0 0 {tramp} 0 {tref} {vcm_in-vref/2})
 rrefp refps refp 100
 rrefn refns refn 100
 crefp refp 0 10p
 crefn refn 0 10p
-vvcm vcms 0 {vcm_in}
+vvcm vcms 0 pwl(0 0 {tramp} 0 {tref} {vcm_in})
 rvcm vcms vcm 1k
+
+* clock, 5% fast until tswitch and nominal after it
+* Both pulses are low at tswitch, so the change makes no short pulse.
+vfast fast 0 pulse(0 {vdd} {tclk} 1n 1n {pfast/2-1n} {pfast})
+vslow slow 0 pulse(0 {vdd} {tswitch+pslow/4} 1n 1n {pslow/2-1n} {pslow})
+bclk clks 0 v = v(fast)*(1 - u(time - {tswitch})) + v(slow)*u(time - {tswitch})
+rclk clks clk 50
+
+* reset and retune
+vrst rsts 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+rrst rsts rst_n 100
+vret rets 0 pwl(0 0 {tretune} 0 {tretune+1n} {vdd} {tretune+1u} {vdd} {tretune+1u+1n} 0)
+rret rets retune 100
 
 * tone, 200 mVpp differential
 vinp sigp 0 sin({vcm_in} {atone} {ftone})
@@ -40,7 +68,7 @@ rinp sigp inp 1k
 rinn sign inn 1k
 
 * device under test and the ADC input
-xdut inp inn outp outn clk rst_n 0 refp refn vcm done c0 c1 c2 c3 c4 c5 vdd 0 claritytune
+xdut inp inn outp outn clk rst_n retune refp refn vcm done c0 c1 c2 c3 c4 c5 vdd 0 claritytune
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
@@ -48,25 +76,83 @@ cadcn outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(outp) v(outn) v(inp) v(inn) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup) v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe)
-tran 5n 50u 0 10n
+save v(outp) v(outn) v(inp) v(inn) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup)
++ v(xdut.pgf) v(xdut.ns) v(xdut.hold)
++ v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe)
+tran 5n $&tstop 0 10n
 rusage trantime tranpoints
+
+* ----------------------------------------------------------------------------
+* Power-up calibration
+* ----------------------------------------------------------------------------
 meas tran tdone when v(done)=0.9 rise=1
-let cal_time_us = (tdone - 2e-6)*1e6
+let cal_time_us = (tdone - trelease)*1e6
 print cal_time_us
-meas tran icalib avg i(vsup) from=4u to=22u
-meas tran ifilter avg i(vsup) from=30u to=50u
-let idd_ua = 1e6*max(abs(icalib), abs(ifilter))
-print idd_ua
-meas tran b0 find v(c0) at=49u
-meas tran b1 find v(c1) at=49u
-meas tran b2 find v(c2) at=49u
-meas tran b3 find v(c3) at=49u
-meas tran b4 find v(c4) at=49u
-meas tran b5 find v(c5) at=49u
+
+let tcode = tretune - 0.5u
+meas tran b0 find v(c0) at=$&tcode
+meas tran b1 find v(c1) at=$&tcode
+meas tran b2 find v(c2) at=$&tcode
+meas tran b3 find v(c3) at=$&tcode
+meas tran b4 find v(c4) at=$&tcode
+meas tran b5 find v(c5) at=$&tcode
+let code_b = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9) + 32*(b5 gt 0.9)
+print code_b
+
+* ----------------------------------------------------------------------------
+* Retune
+* ----------------------------------------------------------------------------
+meas tran tretuned when v(done)=0.9 rise=2
+let retune_us = (tretuned - tretune)*1e6
+print retune_us
+
+let tcode = tstop - 0.5u
+meas tran b0 find v(c0) at=$&tcode
+meas tran b1 find v(c1) at=$&tcode
+meas tran b2 find v(c2) at=$&tcode
+meas tran b3 find v(c3) at=$&tcode
+meas tran b4 find v(c4) at=$&tcode
+meas tran b5 find v(c5) at=$&tcode
 let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9) + 32*(b5 gt 0.9)
-print code
+let code_shift = code_b - code
+print code code_shift
+
+* The held gate against one DAC step in pgf, which the move from B to C
+* measures in the same run
+meas tran pgf_request find v(xdut.pgf) at=$&tretune
+meas tran pgf_high max v(xdut.pgf) from=$&tretune to=$&tretuned
+meas tran pgf_low min v(xdut.pgf) from=$&tretune to=$&tretuned
+meas tran pgf_final find v(xdut.pgf) at=$&tcode
+meas tran ns_request find v(xdut.ns) at=$&tretune
+meas tran ns_high max v(xdut.ns) from=$&tretune to=$&tretuned
+meas tran ns_low min v(xdut.ns) from=$&tretune to=$&tretuned
+let pgf_move_mv = 1e3*max(abs(pgf_high - pgf_request), abs(pgf_low - pgf_request))
+let ns_move_mv = 1e3*max(abs(ns_high - ns_request), abs(ns_low - ns_request))
+print pgf_move_mv ns_move_mv
+if code_shift ne 0
+  let pgf_step_mv = 1e3*abs(pgf_final - pgf_request)/abs(code_shift)
+  let vb_move_steps = pgf_move_mv/pgf_step_mv
+  print pgf_step_mv vb_move_steps
+else
+  echo "retune: B equals C, so the held gate's move has no step to be read in"
+end
+
+* ----------------------------------------------------------------------------
+* Supply current
+* ----------------------------------------------------------------------------
+let tfrom = trelease + 1u
+let tto = tdone - 0.5u
+meas tran icalib avg i(vsup) from=$&tfrom to=$&tto
+let tfrom = tretune + 2u
+let tto = tretuned - 0.5u
+meas tran iretune avg i(vsup) from=$&tfrom to=$&tto
+let tfrom = tretuned + 5u
+meas tran ifilter avg i(vsup) from=$&tfrom to=$&tstop
+let idd_ua = 1e6*max(max(abs(icalib), abs(iretune)), abs(ifilter))
+print idd_ua
+
 wrdata tone.txt v(outp) v(outn) v(inp) v(inn)
 wrdata cal.txt v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe) v(done)
+wrdata retune.txt v(xdut.pgf) v(xdut.hold) v(done) v(outp) v(outn)
 .endc
 .end

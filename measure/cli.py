@@ -25,6 +25,7 @@ kinds and figures:
   noise   onoise spectrum in V/sqrt(Hz)                          noise_uvrms
   pm      complex loop gain T, positive real at low frequency     pm_deg, ugf_mhz
   settle  transient step                                          settle_us
+  glitch  tone against itself one period earlier, after an edge   glitch_mv
 """
 
 
@@ -36,7 +37,7 @@ def build_parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m measure", description=DESCRIPTION, epilog=KINDS,
         formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("kind", choices=["f3db", "tone", "gm", "noise", "pm", "settle"])
+    parser.add_argument("kind", choices=["f3db", "tone", "gm", "noise", "pm", "settle", "glitch"])
     parser.add_argument("file", help="wrdata table (wr_singlescale, wr_vecnames)")
 
     signals = parser.add_argument_group("columns")
@@ -45,16 +46,21 @@ def build_parser():
     signals.add_argument("--in", dest="inp", help="input column; f3db and tone divide by it")
     signals.add_argument("--inn", help="column subtracted from --in")
     signals.add_argument("--vin", help="gm: input voltage column (default: the scale)")
+    signals.add_argument("--edge", help="glitch: logic column whose rising edge starts the window")
 
     values = parser.add_argument_group("values")
-    values.add_argument("--freq", type=float, help="tone: tone frequency in Hz")
+    values.add_argument("--freq", type=float, help="tone, glitch: tone frequency in Hz")
     values.add_argument("--start", type=float, help="tone: skip before this time; settle: step time (s)")
+    values.add_argument("--stop", type=float, help="tone: end of the analysed periods (default: record end)")
+    values.add_argument("--rise", type=int, default=1, help="glitch: which rising edge (default 1)")
+    values.add_argument("--window", type=float, help="glitch: window after the edge (s)")
     values.add_argument("--span", type=float, default=0.15, help="gm: half span in V (default 0.15)")
     values.add_argument("--fmin", type=float, default=1e3, help="noise: band start in Hz (default 1e3)")
     values.add_argument("--fmax", type=float, default=1e6, help="noise: band end in Hz (default 1e6)")
     values.add_argument("--tol", type=float, default=0.01,
                         help="settle: band as a fraction of the final value (default 0.01)")
     values.add_argument("--final", type=float, help="settle: final value (default: last sample)")
+    parser.add_argument("--prefix", default="", help="put before every printed name")
     return parser
 
 
@@ -100,14 +106,14 @@ def _real(values, what):
 def run_tone(table, args):
     frequency = _require(args.freq, "--freq")
     output = _real(_output(table, args), "output")
-    result = figures.tone_analysis(table.scale, output, frequency, args.start)
+    result = figures.tone_analysis(table.scale, output, frequency, args.start, args.stop)
     found = {"amp_mv": result["amplitude"] * 1e3,
              "hd2_dbc": result["hd2_dbc"],
              "hd3_dbc": result["hd3_dbc"]}
     stimulus = _input(table, args)
     if stimulus is not None:
         found["gain_db"] = figures.tone_gain_db(table.scale, output, _real(stimulus, "input"),
-                                                frequency, args.start)
+                                                frequency, args.start, args.stop)
     return found
 
 
@@ -135,8 +141,16 @@ def run_settle(table, args):
     return {"settle_us": figures.settling_time(table.scale, signal, start, args.tol, args.final) * 1e6}
 
 
+def run_glitch(table, args):
+    frequency = _require(args.freq, "--freq")
+    window = _require(args.window, "--window")
+    edge = figures.rising_edge(table.scale, table.real(_require(args.edge, "--edge")), args.rise)
+    signal = _real(_output(table, args), "output")
+    return {"glitch_mv": figures.period_change(table.scale, signal, frequency, edge, window) * 1e3}
+
+
 RUNNERS = {"f3db": run_f3db, "tone": run_tone, "gm": run_gm,
-           "noise": run_noise, "pm": run_pm, "settle": run_settle}
+           "noise": run_noise, "pm": run_pm, "settle": run_settle, "glitch": run_glitch}
 
 
 def main(argv=None):
@@ -147,5 +161,5 @@ def main(argv=None):
         print(f"measure: error: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{args.prefix}{name} = {value:.6g}")
     return 0

@@ -83,26 +83,30 @@ def phase_margin(frequency, loop_gain):
 # Tone analysis
 # ----------------------------------------------------------------------------
 
-def _coherent_spectrum(time, signal, frequency, start, points_per_period):
+def _coherent_spectrum(time, signal, frequency, start, stop, points_per_period):
     time, signal = _transient(time, signal, "tone")
     if frequency <= 0:
         raise MeasureError("tone: frequency must be positive")
 
     start = time[0] if start is None else start
-    periods = int(np.floor((time[-1] - start) * frequency + 1e-9))
+    stop = time[-1] if stop is None else stop
+    if stop > time[-1]:
+        raise MeasureError(f"tone: stop {stop:g} s is past the record's end {time[-1]:g} s")
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
     if start < time[0] or periods < 1:
-        raise MeasureError(f"tone: record holds no whole period of {frequency:g} Hz after {start:g} s")
+        raise MeasureError(f"tone: record holds no whole period of {frequency:g} Hz "
+                           f"between {start:g} and {stop:g} s")
 
-    # last whole periods, resampled on a uniform grid, no window
+    # last whole periods before stop, resampled on a uniform grid, no window
     count = periods * points_per_period
-    begin = time[-1] - periods / frequency
+    begin = stop - periods / frequency
     uniform = begin + np.arange(count) / (frequency * points_per_period)
     samples = CubicSpline(time, signal)(uniform)
     return np.fft.rfft(samples) * 2.0 / count, periods
 
 
-def tone_analysis(time, signal, frequency, start=None, points_per_period=256):
-    spectrum, periods = _coherent_spectrum(time, signal, frequency, start, points_per_period)
+def tone_analysis(time, signal, frequency, start=None, stop=None, points_per_period=256):
+    spectrum, periods = _coherent_spectrum(time, signal, frequency, start, stop, points_per_period)
     fundamental = abs(spectrum[periods])
     if fundamental <= 0:
         raise MeasureError("tone: no fundamental")
@@ -114,10 +118,41 @@ def tone_analysis(time, signal, frequency, start=None, points_per_period=256):
     }
 
 
-def tone_gain_db(time, output, stimulus, frequency, start=None):
-    out = tone_analysis(time, output, frequency, start)["amplitude"]
-    into = tone_analysis(time, stimulus, frequency, start)["amplitude"]
+def tone_gain_db(time, output, stimulus, frequency, start=None, stop=None):
+    out = tone_analysis(time, output, frequency, start, stop)["amplitude"]
+    into = tone_analysis(time, stimulus, frequency, start, stop)["amplitude"]
     return 20.0 * np.log10(out / into)
+
+
+def rising_edge(time, signal, count=1):
+    """Time of the count-th rising crossing of the signal's mid level."""
+    time, signal = _transient(time, signal, "edge")
+    level = 0.5 * (np.max(signal) + np.min(signal))
+    if np.max(signal) - np.min(signal) <= 0:
+        raise MeasureError("edge: the signal never moves")
+    crossings = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    if crossings.size < count:
+        raise MeasureError(f"edge: {crossings.size} rising edges, edge {count} was asked for")
+    k = crossings[count - 1]
+    return _interpolate_crossing(time[k], time[k + 1], signal[k], signal[k + 1], level)
+
+
+def period_change(time, signal, frequency, start, window):
+    """Largest change of a periodic waveform against the same point one
+    period earlier, for times from start to start + window. On a steady
+    tone it is zero, so it shows a step or glitch riding on the tone."""
+    time, signal = _transient(time, signal, "period change")
+    if frequency <= 0 or window <= 0:
+        raise MeasureError("period change: frequency and window must be positive")
+    period = 1.0 / frequency
+    if start - period < time[0] or start + window > time[-1]:
+        raise MeasureError(f"period change: {start:g} to {start + window:g} s with one period "
+                           f"before it is not inside the record")
+
+    inside = (time >= start) & (time <= start + window)
+    now = time[inside]
+    earlier = CubicSpline(time, signal)(now - period)
+    return float(np.max(np.abs(signal[inside] - earlier)))
 
 
 # ----------------------------------------------------------------------------

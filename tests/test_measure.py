@@ -15,9 +15,11 @@ from measure import (
     cutoff_3db,
     gm_deviation,
     integrated_noise,
+    period_change,
     phase_margin,
     read_wrdata,
     read_wrdata_blocks,
+    rising_edge,
     settling_time,
     tone_analysis,
     tone_gain_db,
@@ -180,6 +182,63 @@ def test_tone_needs_a_whole_period():
     time, signal = nonuniform_tone(0.1, -70.0, -60.0, periods=2)
     with pytest.raises(MeasureError, match="no whole period"):
         tone_analysis(time, signal, 1e5, start=1.5e-5)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.05), (0.05, 0.1)])
+def test_tone_before_a_stop(first, second):
+    time, signal = nonuniform_tone(1.0, -70.0, -60.0, offset=0.0)
+    scaled = np.where(time < 6e-5, first, second) * signal
+    before = tone_analysis(time, scaled, 1e5, start=2e-5, stop=6e-5)
+    after = tone_analysis(time, scaled, 1e5, start=6e-5)
+    assert before["amplitude"] == pytest.approx(first, rel=1e-3)
+    assert after["amplitude"] == pytest.approx(second, rel=1e-3)
+    assert tone_gain_db(time, scaled, signal, 1e5, 2e-5, 6e-5) == pytest.approx(
+        20 * np.log10(first), abs=0.01)
+
+
+def test_tone_stop_past_the_record():
+    time, signal = nonuniform_tone(0.1, -70.0, -60.0, periods=4)
+    with pytest.raises(MeasureError, match="past the record"):
+        tone_analysis(time, signal, 1e5, start=1e-5, stop=5e-5)
+
+
+# ----------------------------------------------------------------------------
+# Edges and glitches
+# ----------------------------------------------------------------------------
+
+def logic_wave(edges, time):
+    level = np.zeros_like(time)
+    for rise, fall in edges:
+        level[(time >= rise) & (time < fall)] = 1.8
+    return level
+
+
+def test_rising_edge_counts_edges():
+    time = np.linspace(0.0, 10e-6, 10001)
+    done = logic_wave([(2e-6, 4e-6), (7.5e-6, 11e-6)], time)
+    assert rising_edge(time, done, 1) == pytest.approx(2e-6, abs=2e-9)
+    assert rising_edge(time, done, 2) == pytest.approx(7.5e-6, abs=2e-9)
+    with pytest.raises(MeasureError, match="edge 3"):
+        rising_edge(time, done, 3)
+    with pytest.raises(MeasureError, match="never moves"):
+        rising_edge(time, np.zeros_like(time), 1)
+
+
+@pytest.mark.parametrize("step", [2e-3, -4e-3])
+def test_period_change_finds_a_step_on_a_tone(step):
+    time, signal = nonuniform_tone(0.1, -70.0, -60.0, offset=0.0, periods=14)
+    stepped = signal + step * (time >= 5.1e-5)
+    assert period_change(time, stepped, 1e5, 5.0e-5, 2e-6) == pytest.approx(abs(step), rel=1e-3)
+    assert period_change(time, signal, 1e5, 5.0e-5, 2e-6) < 1e-6
+    assert period_change(time, stepped, 1e5, 3.0e-5, 2e-6) < 1e-6
+
+
+def test_period_change_needs_the_period_before():
+    time, signal = nonuniform_tone(0.1, -70.0, -60.0, offset=0.0, periods=4)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        period_change(time, signal, 1e5, 0.5e-5, 1e-6)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        period_change(time, signal, 1e5, 3.9e-5, 2e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -361,6 +420,22 @@ def test_cli_tone_and_gain(table_file):
     assert found["amp_mv"] == pytest.approx(50.0, rel=1e-3)
     assert found["hd3_dbc"] == pytest.approx(-60.0, abs=0.3)
     assert found["gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_cli_glitch_after_the_second_edge(table_file):
+    time, signal = nonuniform_tone(0.1, -70.0, -60.0, offset=0.0, periods=14)
+    done = logic_wave([(1e-5, 2e-5), (5.1e-5, 1.0)], time)
+    output = signal + 3e-3 * (time >= 5.15e-5)
+    path = table_file("time", time, {"v(out)": output, "v(done)": done})
+    result = run_cli("glitch", path, "--out", "v(out)", "--edge", "v(done)", "--rise", "2",
+                     "--freq", "1e5", "--window", "2e-6", "--prefix", "retune_")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["retune_glitch_mv"] == pytest.approx(3.0, rel=1e-3)
+
+    result = run_cli("glitch", path, "--out", "v(out)", "--edge", "v(done)", "--rise", "3",
+                     "--freq", "1e5", "--window", "2e-6")
+    assert result.returncode != 0
+    assert "edge 3" in result.stderr
 
 
 def test_cli_noise_pm_and_settle(table_file):
