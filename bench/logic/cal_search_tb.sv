@@ -13,7 +13,7 @@ module cal_search_tb;
     localparam int  SETTLE_CYCLES = 16;
     localparam int  BIT_CYCLES    = 12;
     localparam int  DONE_CYCLE    = 88;
-    localparam int  HOLD_CYCLES   = 12;
+    localparam int  FINISH_CYCLES = 12;
     localparam int  CODES         = 64;
     localparam int  PARAMETERS    = 11;
     localparam int  SWEEP_TARGETS = 400;
@@ -21,12 +21,20 @@ module cal_search_tb;
     localparam real NOISE_SIGMAS  = 4.0;
     localparam int  REPORT_LIMIT  = 20;
 
+    // retune request
+    localparam int  REQUEST_EDGES  = 3;     // pin rise to the HOLD cycle
+    localparam int  RETUNE_CYCLES  = 89;    // HOLD cycle to done
+    localparam int  MINIMUM_PULSE  = 2;     // periods high
+    localparam real CLOCK_ERROR    = 0.05;
+    localparam int  RETUNE_TARGETS = 50;
+
     // ------------------------------------------------------------------------
     // Device under test
     // ------------------------------------------------------------------------
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b1;
-    logic       cmp   = 1'b0;
+    logic       clk    = 1'b0;
+    logic       rst_n  = 1'b1;
+    logic       retune = 1'b0;
+    logic       cmp    = 1'b0;
     logic [5:0] code;
     logic       done;
     logic       ch_reset;
@@ -35,10 +43,12 @@ module cal_search_tb;
     logic       sc_enable;
     logic       power_down;
     logic       half;
+    logic       hold;
 
     cal_search dut (
         .clk        (clk),
         .rst_n      (rst_n),
+        .retune     (retune),
         .cmp        (cmp),
         .code       (code),
         .done       (done),
@@ -47,7 +57,8 @@ module cal_search_tb;
         .strobe     (strobe),
         .sc_enable  (sc_enable),
         .power_down (power_down),
-        .half       (half)
+        .half       (half),
+        .hold       (hold)
     );
 
     // The clock keeps its half-period grid while it is held, so a stopped
@@ -117,6 +128,20 @@ module cal_search_tb;
     logic [5:0] expected_code   = 6'b100000;
     logic       strobe_before   = 1'b0;
     logic       chop_before     = 1'b0;
+
+    // retune request
+    logic [2:0]  request_sync       = 3'b000;
+    bit          retune_search      = 1'b0;
+    logic [13:0] outputs_before     = '0;
+    int          request_edges      = -1;
+    int          pulse_number       = 0;
+    int          hold_rises         = 0;
+    int          retunes            = 0;
+    int          retune_ignored     = 0;
+    int          retune_resets      = 0;
+    int          retune_clock_stops = 0;
+    int          retune_levels      = 0;
+    int          retune_pulses      = 0;
 
     // ------------------------------------------------------------------------
     // Helpers
@@ -364,23 +389,65 @@ module cal_search_tb;
     // ------------------------------------------------------------------------
     // Cycle count
     // ------------------------------------------------------------------------
-    // Cycle 0 starts at the first rising edge after reset release.
+    // Cycle 0 starts at the first rising edge after reset release, or at the
+    // edge that ends the HOLD cycle of a retune, which counts as cycle -1.
+    // The request is synchronised as the search does it, so the bench knows
+    // the edge at which a rising edge of retune is seen.
     always @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            cycle <= -1;
-        else
-            cycle <= cycle + 1;
+        if (!rst_n) begin
+            cycle         <= -1;
+            request_sync  <= 3'b000;
+            retune_search <= 1'b0;
+        end else begin
+            request_sync <= {request_sync[1:0], retune};
+            if (cycle >= DONE_CYCLE && request_sync[1] && !request_sync[2]) begin
+                cycle         <= -1;
+                retune_search <= 1'b1;
+            end else begin
+                cycle <= cycle + 1;
+            end
+        end
     end
+
+    function automatic int next_cycle();
+        if (cycle >= DONE_CYCLE && request_sync[1] && !request_sync[2])
+            return -1;
+        return cycle + 1;
+    endfunction
+
+    // real edges since the pin of a timed request rose
+    always @(posedge clk)
+        if (request_edges >= 0)
+            request_edges++;
+
+    always @(posedge hold)
+        hold_rises++;
 
     // ------------------------------------------------------------------------
     // Reference sequence
     // ------------------------------------------------------------------------
     // Outputs are compared at the falling edge, half a cycle after they change.
+    localparam logic [13:0] DONE_AND_HOLD = 14'b10_0000_0100_0000;
+
+    function automatic logic [13:0] outputs_now();
+        return {hold, half, power_down, sc_enable, strobe, chop, ch_reset, done, code};
+    endfunction
+
     function automatic void check_cycle();
         int step;
         int bit_index;
 
-        if (cycle < 0) begin
+        expect_bit("hold", hold, retune_search && cycle < DONE_CYCLE);
+
+        if (cycle < 0 && retune_search) begin
+            expect_controls(1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0);
+            expect_code(expected_code);
+            checks++;
+            if (((outputs_now() ^ outputs_before) & ~DONE_AND_HOLD) != '0)
+                fail($sformatf("HOLD cycle: outputs %b after %b, only hold and done may change",
+                               outputs_now(), outputs_before));
+            done_cycle = -1;
+        end else if (cycle < 0) begin
             expect_controls(1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
             expect_code(6'b100000);
         end else if (cycle < SETTLE_CYCLES) begin
@@ -414,6 +481,22 @@ module cal_search_tb;
             fail($sformatf("cycle %0d: chop changed with strobe", cycle));
         strobe_before = strobe;
         chop_before   = chop;
+
+        // request to hold and done in real edges
+        if (hold && !outputs_before[13] && request_edges >= 0) begin
+            checks++;
+            if (request_edges != REQUEST_EDGES)
+                fail($sformatf("hold rose %0d edges after the retune pin, expected %0d",
+                               request_edges, REQUEST_EDGES));
+        end
+        if (done && !outputs_before[6] && retune_search && request_edges >= 0) begin
+            checks++;
+            if (request_edges != REQUEST_EDGES + RETUNE_CYCLES)
+                fail($sformatf("done rose %0d edges after the retune pin, expected %0d",
+                               request_edges, REQUEST_EDGES + RETUNE_CYCLES));
+            request_edges = -1;
+        end
+        outputs_before = outputs_now();
     endfunction
 
     // ------------------------------------------------------------------------
@@ -475,7 +558,7 @@ module cal_search_tb;
             decide();
         end
 
-        if (!rst_n)
+        if (!rst_n || (retune_search && cycle < 0))
             expected_code = 6'b100000;
     endfunction
 
@@ -489,7 +572,7 @@ module cal_search_tb;
     // ------------------------------------------------------------------------
     // Outputs while the clock is held
     // ------------------------------------------------------------------------
-    always @(code, done, ch_reset, chop, strobe, sc_enable, power_down, half)
+    always @(code, done, ch_reset, chop, strobe, sc_enable, power_down, half, hold)
         if (clock_stopped)
             fail($sformatf("cycle %0d: an output changed while the clock was held at %b",
                            cycle, clk));
@@ -559,13 +642,14 @@ module cal_search_tb;
         checks++;
         if (code !== 6'b100000 || done !== 1'b0 || sc_enable !== 1'b0
                 || power_down !== 1'b0 || half !== 1'b1 || ch_reset !== 1'b1
-                || chop !== 1'b0 || strobe !== 1'b0)
+                || chop !== 1'b0 || strobe !== 1'b0 || hold !== 1'b0)
             fail("outputs did not clear at once in reset");
 
         repeat (3) @(negedge clk);
         #1ns;
-        rst_n      = 1'b1;
-        done_cycle = -1;
+        rst_n         = 1'b1;
+        done_cycle    = -1;
+        request_edges = -1;
     endtask
 
     // Starts at the falling edge that ends the first half of a cycle. A clock
@@ -593,15 +677,37 @@ module cal_search_tb;
     endfunction
 
     // The target sets the reference capacitance as a multiple of cs_f.
-    task automatic run_search(real target, int abort_cycle = -1,
-                              int stop_cycle = -1, bit stop_level = 1'b0,
-                              int stop_periods = 0);
-        target_gm         = target;
-        reference_f       = cs_f * (target / (fclk_hz * cs_f * (1.0 + packet_error)));
+    function automatic void set_target(real target);
+        target_gm   = target;
+        reference_f = cs_f * (target / (fclk_hz * cs_f * (1.0 + packet_error)));
+    endfunction
+
+    task automatic start_run(real target);
+        set_target(target);
         integrator_offset = runs % 2 == 0 ? integrator_offset_v : -integrator_offset_v;
         comparator_offset = comparator_sign(runs) * comparator_offset_v;
         runs++;
         apply_reset();
+    endtask
+
+    function automatic void check_search_end();
+        checks++;
+        if (done_cycle != DONE_CYCLE)
+            fail($sformatf("target %.5f uS: done seen at cycle %0d, expected %0d",
+                           target_gm * 1e6, done_cycle, DONE_CYCLE));
+        check_final_code();
+    endfunction
+
+    task automatic finish_search();
+        while (cycle < DONE_CYCLE + FINISH_CYCLES)
+            @(negedge clk);
+        check_search_end();
+    endtask
+
+    task automatic run_search(real target, int abort_cycle = -1,
+                              int stop_cycle = -1, bit stop_level = 1'b0,
+                              int stop_periods = 0);
+        start_run(target);
 
         if (abort_cycle >= 0) begin
             while (cycle < abort_cycle)
@@ -616,14 +722,98 @@ module cal_search_tb;
             stop_clock(stop_level, stop_periods);
         end
 
-        while (cycle < DONE_CYCLE + HOLD_CYCLES)
-            @(negedge clk);
+        finish_search();
+    endtask
 
+    // ------------------------------------------------------------------------
+    // Retune request
+    // ------------------------------------------------------------------------
+    // Offsets are taken from a falling edge and never land on a clock edge.
+    // The early ones keep the pin's rise in the cycle of that falling edge,
+    // with 1 ns to spare for a call made just after it.
+    function automatic int random_offset_ns();
+        int offset_ns = random_between(1, int'(PERIOD) - 1);
+        return offset_ns == int'(PERIOD) / 2 ? offset_ns - 1 : offset_ns;
+    endfunction
+
+    function automatic int early_offset_ns();
+        return random_between(1, int'(PERIOD) / 2 - 2);
+    endfunction
+
+    // A timed request must start a retune, so the real edges to hold and done
+    // are counted from the rise of its pin. A newer pulse cancels the fall of
+    // an older one.
+    task automatic pulse_retune(int offset_ns, int periods, bit timed);
+        int number;
+
+        repeat (offset_ns) #1ns;
+        pulse_number++;
+        number = pulse_number;
+        retune = 1'b1;
+        if (timed)
+            request_edges = 0;
+        fork
+            begin
+                repeat (periods) #(PERIOD);
+                if (pulse_number == number)
+                    retune = 1'b0;
+            end
+        join_none
+    endtask
+
+    task automatic drop_retune(int offset_ns);
+        repeat (offset_ns) #1ns;
+        pulse_number++;
+        retune = 1'b0;
+    endtask
+
+    // Wait for the falling edge in the given cycle of the present search, or
+    // for the one before the edge that starts that cycle.
+    task automatic wait_cycle(int position);
+        int edges = 0;
+        while (cycle != position && edges <= 2 * DONE_CYCLE) begin
+            @(negedge clk);
+            edges++;
+        end
         checks++;
-        if (done_cycle != DONE_CYCLE)
-            fail($sformatf("target %.5f uS: done seen at cycle %0d, expected %0d",
-                           target * 1e6, done_cycle, DONE_CYCLE));
-        check_final_code();
+        if (cycle != position)
+            fail($sformatf("bench never reached cycle %0d", position));
+    endtask
+
+    task automatic wait_before_cycle(int position);
+        int edges = 0;
+        while (next_cycle() != position && edges <= 2 * DONE_CYCLE) begin
+            @(negedge clk);
+            edges++;
+        end
+        checks++;
+        if (next_cycle() != position)
+            fail($sformatf("bench never reached the edge before cycle %0d", position));
+    endtask
+
+    function automatic void expect_hold_rises(int rises_before, int wanted, string what);
+        checks++;
+        if (hold_rises - rises_before != wanted)
+            fail($sformatf("%s: hold rose %0d times, expected %0d",
+                           what, hold_rises - rises_before, wanted));
+    endfunction
+
+    // Power-up search at the first target, then a timed request for the
+    // second after some cycles in FINISH. Ends at the next falling edge.
+    task automatic power_up_and_request(real first, real second, int delay,
+                                        int offset_ns, int periods);
+        start_run(first);
+        finish_search();
+        repeat (delay)
+            @(negedge clk);
+        set_target(second);
+        pulse_retune(offset_ns, periods, 1'b1);
+        @(negedge clk);
+    endtask
+
+    task automatic retune_search_end();
+        finish_search();
+        retunes++;
     endtask
 
     // ------------------------------------------------------------------------
@@ -632,11 +822,26 @@ module cal_search_tb;
     int abort_cycles[] = '{0, 1, 15, 16, 17, 19, 27, 28, 40, 51, 64, 75, 86, 87};
     int stop_cycles[]  = '{2, 9, 15, 16, 18, 21, 25, 26, 27, 40, 58, 75, 86, 87};
 
+    // retune cases, cycle -1 being the HOLD cycle of a retune
+    int ignored_cycles[]       = '{-1, 0, 1, 2, 15, 16, 17, 19, 27, 28, 39, 40, 52, 63, 64,
+                                   75, 76, 84, 85};
+    int retune_reset_cycles[]  = '{-1, 0, 1, 2, 15, 16, 17, 19, 27, 28, 40, 51, 64, 75, 86, 87};
+    int retune_stop_cycles[]   = '{-1, 0, 7, 15, 16, 20, 24, 27, 28, 32, 36, 39, 40, 44, 48,
+                                   51, 52, 56, 60, 63, 64, 68, 72, 75, 76, 80, 84, 87};
+    int minimum_pulse_offsets[] = '{1, 62, 124, 126, 187, 249};
+
     initial begin
         string path;
         real   sweep_low;
         real   sweep_high;
         real   band_gm;
+        real   nominal;
+        real   fast;
+        real   first;
+        real   second;
+        int    position;
+        int    rises;
+        bit    taken;
 
         if (!$value$plusargs("loop_table=%s", path))
             table_error("no +loop_table=PATH given");
@@ -697,11 +902,184 @@ module cal_search_tb;
                 for (int u = -1; u <= 1; u++)
                     run_search(gm_half[index] + 0.5 * u * band_gm);
             undecided_tiny = 1'b0;
+
+            // Retune after a power-up search whose calibration clock was 5%
+            // fast, and the other way round. Every fifth pair retunes a
+            // second time, back to the first target.
+            for (int i = 0; i < RETUNE_TARGETS; i++) begin
+                nominal = sweep_low + (sweep_high / (1.0 + CLOCK_ERROR) - sweep_low)
+                                      * i / (RETUNE_TARGETS - 1);
+                fast    = nominal * (1.0 + CLOCK_ERROR);
+                for (int direction = 0; direction < 2; direction++) begin
+                    first  = direction == 0 ? fast : nominal;
+                    second = direction == 0 ? nominal : fast;
+                    power_up_and_request(first, second, random_between(0, 20), random_offset_ns(),
+                                         random_between(MINIMUM_PULSE, 12));
+                    wait_cycle(-1);
+                    retune_search_end();
+                    if (i % 5 == 0) begin
+                        repeat (random_between(0, 20))
+                            @(negedge clk);
+                        set_target(first);
+                        pulse_retune(random_offset_ns(), random_between(MINIMUM_PULSE, 12), 1'b1);
+                        wait_cycle(-1);
+                        retune_search_end();
+                    end
+                end
+            end
+
+            // Retune edges in a power-up search and in a retune search are
+            // ignored. The request is a minimum pulse that falls before the
+            // HOLD cycle, so the later edge is a new one.
+            for (int i = 0; i < ignored_cycles.size() + 10; i++) begin
+                position = i < ignored_cycles.size() ? ignored_cycles[i]
+                                                     : random_between(-1, DONE_CYCLE - 3);
+                start_run(random_real(sweep_low, sweep_high));
+                rises = hold_rises;
+                wait_cycle(position);
+                pulse_retune(early_offset_ns(),
+                             random_between(MINIMUM_PULSE, 8), 1'b0);
+                finish_search();
+                expect_hold_rises(rises, 0, $sformatf("edge in cycle %0d of a power-up search", position));
+                retune_ignored++;
+
+                first = random_real(sweep_low, sweep_high);
+                rises = hold_rises;
+                power_up_and_request(first, first * (1.0 + (i % 2 == 0 ? CLOCK_ERROR : -CLOCK_ERROR)),
+                                     random_between(0, 20), early_offset_ns(),
+                                     MINIMUM_PULSE);
+                wait_cycle(position);
+                pulse_retune(early_offset_ns(),
+                             random_between(MINIMUM_PULSE, 8), 1'b0);
+                retune_search_end();
+                expect_hold_rises(rises, 1, $sformatf("edge in cycle %0d of a retune search", position));
+                retune_ignored++;
+            end
+
+            // Reset in a retune, with the request pin low again or still high
+            // across reset release, then a full power-up search.
+            for (int i = 0; i < retune_reset_cycles.size() + 10; i++) begin
+                position = i < retune_reset_cycles.size() ? retune_reset_cycles[i]
+                                                          : random_between(-1, DONE_CYCLE - 1);
+                first = random_real(sweep_low, sweep_high);
+                power_up_and_request(first, first * (1.0 + (i % 2 == 0 ? -CLOCK_ERROR : CLOCK_ERROR)),
+                                     random_between(0, 20), random_offset_ns(),
+                                     i % 2 == 0 ? MINIMUM_PULSE : 120);
+                wait_cycle(position);
+                rises = hold_rises;
+                apply_reset();
+                finish_search();
+                expect_hold_rises(rises, 0, $sformatf("reset in cycle %0d of a retune", position));
+                retune_resets++;
+            end
+
+            // Clock held low and held high in a retune: in HOLD, in settle and
+            // in each phase of every bit.
+            foreach (retune_stop_cycles[i])
+                for (int level = 0; level < 2; level++) begin
+                    first = random_real(sweep_low, sweep_high);
+                    power_up_and_request(first, first * (1.0 + (level == 0 ? CLOCK_ERROR : -CLOCK_ERROR)),
+                                         random_between(0, 20), random_offset_ns(), MINIMUM_PULSE);
+                    if (level == 0)
+                        wait_cycle(retune_stop_cycles[i]);
+                    else
+                        wait_before_cycle(retune_stop_cycles[i]);
+                    stop_clock(level[0], 2 + (i + level) % 5);
+                    retune_clock_stops++;
+                    retune_search_end();
+                end
+
+            // Request level high across reset release. The search ignores it
+            // until the pin has fallen and risen again.
+            for (int i = 0; i < 6; i++) begin
+                first = random_real(sweep_low, sweep_high);
+                pulse_number++;
+                if (i % 2 == 0)
+                    retune = 1'b1;
+                else
+                    fork
+                        begin
+                            #(PERIOD);
+                            retune = 1'b1;
+                        end
+                    join_none
+                rises = hold_rises;
+                start_run(first);
+                finish_search();
+                repeat (random_between(0, 20))
+                    @(negedge clk);
+                expect_hold_rises(rises, 0, "retune high across reset release");
+                retune_levels++;
+
+                drop_retune(random_offset_ns());
+                repeat (MINIMUM_PULSE)
+                    @(negedge clk);
+                set_target(first * (1.0 + (i % 2 == 0 ? CLOCK_ERROR : -CLOCK_ERROR)));
+                pulse_retune(random_offset_ns(), random_between(MINIMUM_PULSE, 12), 1'b1);
+                wait_cycle(-1);
+                retune_search_end();
+            end
+
+            // Request rising around the cycle in which done rises, as a
+            // minimum pulse and as a level held across done. The synchroniser
+            // sees a pin that rises in cycle DONE_CYCLE - 2 or later while done
+            // is asserted, so only those start a retune.
+            for (int rise_cycle = DONE_CYCLE - 5; rise_cycle <= DONE_CYCLE + 3; rise_cycle++)
+                for (int width = 0; width < 2; width++) begin
+                    first = random_real(sweep_low, sweep_high);
+                    taken = rise_cycle >= DONE_CYCLE - 2;
+                    start_run(first);
+                    rises = hold_rises;
+                    wait_cycle(rise_cycle);
+                    pulse_retune(early_offset_ns(),
+                                 width == 1 ? 40 : MINIMUM_PULSE, taken);
+                    if (cycle < DONE_CYCLE) begin
+                        wait_cycle(DONE_CYCLE);
+                        #1ns;
+                    end
+                    check_search_end();
+
+                    if (taken) begin
+                        set_target(first * (1.0 + (width == 1 ? CLOCK_ERROR : -CLOCK_ERROR)));
+                        wait_cycle(-1);
+                        retune_search_end();
+                    end else begin
+                        while (cycle < DONE_CYCLE + FINISH_CYCLES)
+                            @(negedge clk);
+                        retune_ignored++;
+                    end
+                    expect_hold_rises(rises, int'(taken), $sformatf("retune pin rising in cycle %0d", rise_cycle));
+                    if (width == 1)
+                        retune_levels++;
+                    else
+                        retune_pulses++;
+                end
+
+            // Minimum pulses at phases across the cycle, each one retune
+            foreach (minimum_pulse_offsets[i])
+                for (int j = 0; j < 2; j++) begin
+                    first = random_real(sweep_low, sweep_high);
+                    rises = hold_rises;
+                    power_up_and_request(first, first * (1.0 + (j == 0 ? CLOCK_ERROR : -CLOCK_ERROR)),
+                                         random_between(0, 20), minimum_pulse_offsets[i],
+                                         MINIMUM_PULSE);
+                    wait_cycle(-1);
+                    retune_search_end();
+                    expect_hold_rises(rises, 1, $sformatf("minimum pulse %0d ns after a falling edge",
+                                                          minimum_pulse_offsets[i]));
+                    retune_pulses++;
+                end
         end
 
         $display("targets = %0d", targets);
         $display("restarts = %0d", restarts);
         $display("clock_stops = %0d", clock_stops);
+        $display("retunes = %0d", retunes);
+        $display("retune_ignored = %0d", retune_ignored);
+        $display("retune_resets = %0d", retune_resets);
+        $display("retune_clock_stops = %0d", retune_clock_stops);
+        $display("retune_levels = %0d", retune_levels);
+        $display("retune_pulses = %0d", retune_pulses);
         $display("undecided = %0d", undecided);
         $display("checks = %0d", checks);
         $display("code_misses = %0d", code_misses);
