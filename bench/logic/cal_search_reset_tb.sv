@@ -9,6 +9,8 @@ module cal_search_reset_tb;
     localparam time PERIOD       = 250ns;
     localparam int  RESET_CYCLES = 8;
     localparam int  RUN_CYCLES   = 120;
+    localparam int  PULSE_CYCLES = 4;
+    localparam int  RETUNE_RESET = 40;
     localparam int  REPORT_LIMIT = 20;
 
     // ------------------------------------------------------------------------
@@ -17,9 +19,10 @@ module cal_search_reset_tb;
     // The clock runs from time zero and rst_n is low from the start. The
     // flops hold x until the first rising edge in reset, so counting starts
     // after that edge.
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       cmp   = 1'b0;
+    logic       clk    = 1'b0;
+    logic       rst_n  = 1'b0;
+    logic       retune = 1'b0;
+    logic       cmp    = 1'b0;
     logic [5:0] code;
     logic       done;
     logic       ch_reset;
@@ -28,10 +31,12 @@ module cal_search_reset_tb;
     logic       sc_enable;
     logic       power_down;
     logic       half;
+    logic       hold;
 
     cal_search dut (
         .clk        (clk),
         .rst_n      (rst_n),
+        .retune     (retune),
         .cmp        (cmp),
         .code       (code),
         .done       (done),
@@ -40,7 +45,8 @@ module cal_search_reset_tb;
         .strobe     (strobe),
         .sc_enable  (sc_enable),
         .power_down (power_down),
-        .half       (half)
+        .half       (half),
+        .hold       (hold)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -72,6 +78,7 @@ module cal_search_reset_tb;
         count_unknown("sc_enable",  {5'b0, sc_enable});
         count_unknown("power_down", {5'b0, power_down});
         count_unknown("half",       {5'b0, half});
+        count_unknown("hold",       {5'b0, hold});
     endtask
 
     // ------------------------------------------------------------------------
@@ -89,6 +96,22 @@ module cal_search_reset_tb;
     // Sequence
     // ------------------------------------------------------------------------
     // Outputs are sampled 1 ns after both clock edges, once the flops settle.
+    task automatic run_cycles(int cycles);
+        repeat (cycles) begin
+            @(posedge clk);
+            #1ns sample_outputs();
+            @(negedge clk);
+            #1ns sample_outputs();
+        end
+    endtask
+
+    // The request rises and falls a quarter period after a falling edge.
+    task automatic request_retune();
+        #(PERIOD / 4) retune = 1'b1;
+        run_cycles(PULSE_CYCLES);
+        #(PERIOD / 4) retune = 1'b0;
+    endtask
+
     initial begin
         @(posedge clk);
 
@@ -101,13 +124,18 @@ module cal_search_reset_tb;
 
         @(negedge clk);
         rst_n = 1'b1;
+        run_cycles(RUN_CYCLES);
 
-        repeat (RUN_CYCLES) begin
-            @(posedge clk);
-            #1ns sample_outputs();
-            @(negedge clk);
-            #1ns sample_outputs();
-        end
+        // reset in a retune, then a power-up search and a whole retune
+        request_retune();
+        run_cycles(RETUNE_RESET);
+        #(PERIOD / 4) rst_n = 1'b0;
+        #1ns sample_outputs();
+        run_cycles(RESET_CYCLES);
+        rst_n = 1'b1;
+        run_cycles(RUN_CYCLES);
+        request_retune();
+        run_cycles(RUN_CYCLES);
 
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
