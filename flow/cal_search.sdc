@@ -33,3 +33,7 @@ set_input_delay  -clock clk -max [expr {0.2 * $period}] $inputs
 set_input_delay  -clock clk -min 0.0                    $inputs
 set_output_delay -clock clk -max [expr {0.2 * $period}] $outputs
 set_output_delay -clock clk -min 0.0                    $outputs
+
+# retune comes from another clock domain and enters through the two-flop
+# synchroniser, so its path to the first flop is not timed.
+set_false_path -from [get_ports retune]
