@@ -77,7 +77,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(outp) v(outn) v(inp) v(inn) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vsup)
-+ v(xdut.pgf) v(xdut.ns) v(xdut.hold)
++ v(xdut.pgf) v(xdut.ns) v(xdut.hold) v(xdut.xcore.xcore.xg1_sp) v(xdut.xcore.xcore.xg1_sn)
 + v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe)
 tran 5n $&tstop 0 10n
 rusage trantime tranpoints
@@ -117,25 +117,33 @@ let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 
 let code_shift = code_b - code
 print code code_shift
 
-* The held gate against one DAC step in pgf, which the move from B to C
-* measures in the same run
+* V_B of G1, read as the mean of its two shifters, so the tone cancels. One
+* DAC step is the move from B to C over their difference, in the same run.
+let vb_filter = (v(inp) + v(inn) - v(xdut.xcore.xcore.xg1_sp) - v(xdut.xcore.xcore.xg1_sn))/2
+meas tran vb_request find vb_filter at=$&tretune
+meas tran vb_high max vb_filter from=$&tretune to=$&tretuned
+meas tran vb_low min vb_filter from=$&tretune to=$&tretuned
+meas tran vb_final find vb_filter at=$&tcode
+let vb_move_mv = 1e3*max(abs(vb_high - vb_request), abs(vb_low - vb_request))
+print vb_move_mv
+if code_shift ne 0
+  let vb_step_mv = 1e3*abs(vb_final - vb_request)/abs(code_shift)
+  let vb_move_steps = vb_move_mv/vb_step_mv
+  print vb_step_mv vb_move_steps
+else
+  echo "retune: B equals C, so the filter's V_B move has no step to be read in"
+end
+
+* the held gate and the shifters' sink line, for the record
 meas tran pgf_request find v(xdut.pgf) at=$&tretune
 meas tran pgf_high max v(xdut.pgf) from=$&tretune to=$&tretuned
 meas tran pgf_low min v(xdut.pgf) from=$&tretune to=$&tretuned
-meas tran pgf_final find v(xdut.pgf) at=$&tcode
 meas tran ns_request find v(xdut.ns) at=$&tretune
 meas tran ns_high max v(xdut.ns) from=$&tretune to=$&tretuned
 meas tran ns_low min v(xdut.ns) from=$&tretune to=$&tretuned
 let pgf_move_mv = 1e3*max(abs(pgf_high - pgf_request), abs(pgf_low - pgf_request))
 let ns_move_mv = 1e3*max(abs(ns_high - ns_request), abs(ns_low - ns_request))
 print pgf_move_mv ns_move_mv
-if code_shift ne 0
-  let pgf_step_mv = 1e3*abs(pgf_final - pgf_request)/abs(code_shift)
-  let vb_move_steps = pgf_move_mv/pgf_step_mv
-  print pgf_step_mv vb_move_steps
-else
-  echo "retune: B equals C, so the held gate's move has no step to be read in"
-end
 
 * ----------------------------------------------------------------------------
 * Supply current
@@ -153,6 +161,6 @@ print idd_ua
 
 wrdata tone.txt v(outp) v(outn) v(inp) v(inn)
 wrdata cal.txt v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe) v(done)
-wrdata retune.txt v(xdut.pgf) v(xdut.hold) v(done) v(outp) v(outn)
+wrdata retune.txt v(xdut.pgf) v(xdut.ns) v(xdut.hold) v(done) v(outp) v(outn) vb_filter
 .endc
 .end
