@@ -2,8 +2,9 @@ shifter_loop testbench: replica loop gain of the slave trim DAC
 * ============================================================================
 * shifter_loop.sp   replica loop gain by double injection at pg
 * ============================================================================
-* The four filter cells and the master hang on pg and ns as in the top level,
-* inputs at the common mode and outputs held, so the loop sees its real load.
+* The master hangs on pg and the four filter cells on pgf behind the closed
+* hold switch, as in the top level. Inputs sit at the common mode and outputs
+* are held, so the loop sees its real load.
 
 .param code=32
 
@@ -15,15 +16,23 @@ rvcm vcms vcm 1k
 xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pgo pg vcm vdd 0 trim_dac
 
-* the four cells of the biquad and the master
+* master on pg
 vin in 0 1.3
 vout out 0 1.3
-xg1  in in out out pg ns cmc vcasn ib2 vdd 0 gm_cell
-xg2  in in out out pg ns cmc vcasn ib3 vdd 0 gm_cell
-xg3a in in out out pg ns cmc vcasn ib4 vdd 0 gm_cell
-xg3b in in out out pg ns cmc vcasn ib5 vdd 0 gm_cell
 xgm  in in out out pg ns cmc vcasn ib7 vdd 0 gm_cell
+
+* closed hold and the four cells of the biquad on pgf
+xhold pg pgf 0 vdd 0 pg_hold
+xg1  in in out out pgf ns cmc vcasn ib2 vdd 0 gm_cell
+xg2  in in out out pgf ns cmc vcasn ib3 vdd 0 gm_cell
+xg3a in in out out pgf ns cmc vcasn ib4 vdd 0 gm_cell
+xg3b in in out out pgf ns cmc vcasn ib5 vdd 0 gm_cell
 xcm  out out cmc vcm ib6 vdd 0 cmfb
+
+* estimated wire loads of the top level
+cwpg pg 0 30f
+cwpf pgf 0 30f
+cwns ns 0 50f
 
 * injection between the amplifier output and the shifter gates
 vz pg pgo dc 0 ac 0
@@ -34,7 +43,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
-print v(pg) v(xdac.rep) v(xdac.vbn) v(xdac.vbp)
+print v(pg) v(pgf) v(xdac.rep) v(xdac.vbn) v(xdac.vbp)
 alter vz acmag=1
 alter iz acmag=0
 ac dec 20 1k 1g
