@@ -12,7 +12,8 @@ Claritytune Design Notes
 Each note records a failure met while the design was brought up, with its
 cause and the fix. Notes 2.1 to 2.10 come from the first cut at the typical
 corner. Notes 2.11 onwards come from the repairs of the corners and the
-drawn core. Figures are schematic figures from the run that each note names
+drawn core, and notes 2.35 and 2.36 from the hold of the filter's shifter
+gate. Figures are schematic figures from the run that each note names
 (``signoff sim`` of the named bench at the named corner) unless a note says
 that they are extracted.
 
@@ -446,6 +447,50 @@ integrator's phase margin did not move, and the charge that Cs delivers
 fell by about 0.15% (0.03% in cs_pf, which counts the intrinsic part). The
 remaining fixed charge, about 1.4 fC, is the switches' junction and overlap
 capacitance on the top plates.
+
+2.35 The held gate's droop was the simulator's gmin
+---------------------------------------------------
+
+The first ``pg_hold`` runs read a rising droop of 1.15 mV over 1 ms at
+ss_cold and code 8, 0.60 of its 1.90 mV DAC step against at most 0.5, and
+1.04 and 0.90 mV at tt and ff_hot. At -40 C the junctions' own leakage is
+far under 1 fA, yet every junction on pgf showed a conductance of exactly
+1 pS. That is the simulator's gmin across each junction, which carries 1 pA
+per volt of reverse bias. The three PMOS junctions on pgf see vdd - pgf and
+the three NMOS junctions see pgf, so about 3 pA flowed into the 2.4 pF of
+the held node. The droop did not move when the DAC went to code 0 or 63,
+so the channel of the open switch played no part. The testbench now sets
+gmin to 1e-15 S, and the droop is at most 0.0096 DAC step (ff_hot, where
+the junctions' leakage at 85 C shows). The default reltol resolved the
+opening step, about 0.05 mV, only to some 20 uV, so the testbench also
+sets reltol to 1e-5.
+
+2.36 The replica loop's margin at the ends of the code range
+------------------------------------------------------------
+
+With the four filter cells behind the closed hold, ``shifter_loop`` at code
+32 gave 82.5, 82.7 and 82.6 deg (tt, ss_cold, ff_hot) against 65.0, 69.0 and
+61.9 deg with every cell on pg, since the hold capacitor adds to the 2.3 pF
+at the amplifier output. The row is taken at code 32 only. Swept over the
+code (``--at code=N``), the loop with every cell on pg had 27.2 and 44.1 deg
+at codes 0 and 8 at tt and 19.8 and 38.5 deg at ff_hot, where the crossover
+rises to 6.7 and 8.1 MHz toward the amplifier's mirror poles. At code 63
+at ff_hot the replica's diode carries about 20 nA and its pole falls near
+the crossover (25.9 deg). With the closed hold the worst margin over codes 0 to
+63 is 50.9 deg (ff_hot, code 0). The switch's resistance takes part, because
+its zero with the hold capacitor adds phase at the crossover. With the
+switch at l=0.5 or l=2 the worst margin was 48.2 or 40.8 deg, so the switch
+stays at 0.84/1.
+
+A retune opens the hold, and the loop then loses the hold capacitor and the
+filter's gates. The margin with the hold open is 12.2 and 32.3 deg at codes
+0 and 8 at ff_hot, 20.7 and 39.1 deg at tt and 44.2 deg at code 16 at
+ff_hot, so the search of a retune can ring at its low trial codes. The fix
+belongs in the trim DAC's compensation and is not yet made. A 10 kOhm
+resistor in series with five 0.4 pF units at the amplifier output, added in
+a copy of the testbench with the hold open, gave at least 61.3 deg over
+codes 8 to 56 at the three corners, and 44.5 and 40.8 deg at codes 0 and 63
+at ff_hot.
 
 3. Cutoff budget
 ================
