@@ -11,6 +11,7 @@ from measure.figures import (
     settling_time,
     tone_analysis,
     tone_gain_db,
+    worst_shift_pct,
 )
 
 __all__ = [
@@ -25,4 +26,5 @@ __all__ = [
     "settling_time",
     "tone_analysis",
     "tone_gain_db",
+    "worst_shift_pct",
 ]

@@ -142,6 +142,36 @@ def gm_deviation(voltage, current, span=0.15):
 
 
 # ----------------------------------------------------------------------------
+# Shift from a reference
+# ----------------------------------------------------------------------------
+
+def worst_shift_pct(reference, values, steps=None):
+    """Largest |value - reference| / |reference| in percent. With steps, each
+    shift is divided by the size of its own step (a temperature difference)."""
+    try:
+        reference = float(reference)
+        values = np.asarray(values, dtype=float).ravel()
+        steps = None if steps is None else np.asarray(steps, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise MeasureError("shift: reference, values and steps must be numbers") from None
+    if not np.isfinite(reference) or reference == 0:
+        raise MeasureError(f"shift: reference {reference:g} must be finite and non-zero")
+    if values.size == 0:
+        raise MeasureError("shift: no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("shift: non-finite value")
+
+    shift = 100.0 * np.abs(values - reference) / abs(reference)
+    if steps is not None:
+        if steps.size != values.size:
+            raise MeasureError(f"shift: {values.size} values against {steps.size} steps")
+        if not np.all(np.isfinite(steps)) or np.any(steps == 0):
+            raise MeasureError("shift: every step must be finite and non-zero")
+        shift = shift / np.abs(steps)
+    return float(np.max(shift))
+
+
+# ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 

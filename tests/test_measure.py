@@ -21,6 +21,7 @@ from measure import (
     settling_time,
     tone_analysis,
     tone_gain_db,
+    worst_shift_pct,
 )
 
 
@@ -224,6 +225,44 @@ def test_gm_deviation_needs_full_span():
     voltage = np.linspace(-0.1, 0.2, 31)
     with pytest.raises(MeasureError, match="does not cover"):
         gm_deviation(voltage, 22e-6 * voltage, 0.15)
+
+
+# ----------------------------------------------------------------------------
+# Shift from a reference
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shift_takes_the_larger_side(order):
+    values = [1.05e6, 0.8e6][::order]
+    assert worst_shift_pct(1e6, values) == pytest.approx(20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shift_per_step_takes_the_worse_end(order):
+    values = [1.25e6, 0.9e6][::order]
+    steps = [-67.0, 58.0][::order]
+    assert worst_shift_pct(1e6, values, steps) == pytest.approx(25.0 / 67.0, rel=1e-9)
+
+
+def test_shift_per_step_uses_the_size_of_a_negative_step():
+    # the cold end moves least in total but most for each degree
+    drift = worst_shift_pct(2e6, [2.04e6, 1.8e6], [-10.0, 58.0])
+    assert drift == pytest.approx(0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("reference, values, steps, message", [
+    (1e6, [], None, "no values"),
+    (1e6, [1.1e6, float("nan")], None, "non-finite"),
+    (0.0, [1.1e6], None, "non-zero"),
+    (float("inf"), [1.1e6], None, "finite"),
+    (1e6, [1.1e6, 0.9e6], [58.0], "2 values against 1 steps"),
+    (1e6, [1.1e6], [0.0], "step"),
+    (1e6, ["1.1 MHz"], None, "numbers"),
+    (None, [1.1e6], None, "numbers"),
+])
+def test_shift_rejects_bad_inputs(reference, values, steps, message):
+    with pytest.raises(MeasureError, match=message):
+        worst_shift_pct(reference, values, steps)
 
 
 # ----------------------------------------------------------------------------
