@@ -73,9 +73,9 @@ rrst rsts rst_n 100
 vvcm vcms 0 1.3
 rvcm vcms vcm 1k
 
-* calibration path of the top level alone, with the filter's DAC and the
-* eight filter shifters on pg and ns. The filter's other bias lines go to
-* one diode.
+* calibration path of the top level alone, with the filter's DAC on pg and
+* ns and the eight filter shifters on pgf behind the hold switch, as in the
+* top level. The filter's other bias lines go to one diode.
 xbias vcm vcasn ib_dac ns filter_lines filter_lines filter_lines
 + filter_lines filter_lines filter_lines ibm_g_on ibm_c_on spare1 spare2 ib_int
 + vdd 0 bias
@@ -84,15 +84,19 @@ xcal clk rst_n 0 refp refn done c0 c1 c2 c3 c4 c5
 + half hold pg ns vcasn vcm ibm_g_on ibm_c_on ib_int vdd 0 calibration
 xlines filter_lines filter_lines 0 0 sky130_fd_pr__nfet_01v8 w=30 l=4
 + ad=8.7 as=8.7 pd=60.58 ps=60.58
-xshift1 vcm shifted1 pg ns vdd 0 level_shifter
-xshift2 vcm shifted2 pg ns vdd 0 level_shifter
-xshift3 vcm shifted3 pg ns vdd 0 level_shifter
-xshift4 vcm shifted4 pg ns vdd 0 level_shifter
-xshift5 vcm shifted5 pg ns vdd 0 level_shifter
-xshift6 vcm shifted6 pg ns vdd 0 level_shifter
-xshift7 vcm shifted7 pg ns vdd 0 level_shifter
-xshift8 vcm shifted8 pg ns vdd 0 level_shifter
-cwpg pg 0 50f
+xhold pg pgf hold vdd 0 pg_hold
+xshift1 vcm shifted1 pgf ns vdd 0 level_shifter
+xshift2 vcm shifted2 pgf ns vdd 0 level_shifter
+xshift3 vcm shifted3 pgf ns vdd 0 level_shifter
+xshift4 vcm shifted4 pgf ns vdd 0 level_shifter
+xshift5 vcm shifted5 pgf ns vdd 0 level_shifter
+xshift6 vcm shifted6 pgf ns vdd 0 level_shifter
+xshift7 vcm shifted7 pgf ns vdd 0 level_shifter
+xshift8 vcm shifted8 pgf ns vdd 0 level_shifter
+
+* estimated wire loads of the top level
+cwpg pg 0 30f
+cwpf pgf 0 30f
 cwns ns 0 50f
 
 {CONTROL_START}
