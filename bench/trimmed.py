@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 
 from measure.figures import cutoff_3db, gm_deviation, integrated_noise  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from model.blocks import CELL  # noqa: E402
 
 CODE_BITS = 6
 CALIBRATION_END = 25e-6
@@ -140,25 +139,36 @@ setplot noise1
 wrdata noise.txt onoise_spectrum"""
 
 
-def cell_deck(code):
-    return header(f"trimmed: cell DC at code {code}") + f"""
+# G1 of the drawn core is swept from the extraction in $SIGNOFF_NETLIST,
+# which holds gm_core as it is placed in the filter, with n1 and n2 held at
+# the common mode.
+def core_deck(code):
+    return header(f"trimmed: G1 of gm_core DC at code {code}") + f"""
 {coded_bias(code)}
-{CELL}
-vid id 0 0
-bip ip 0 v=1.3+v(id)/2
-bin in 0 v=1.3-v(id)/2
+xcore inp inn n1p n1n outp outn pg ns vcasn vcm ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 gm_core
+
+* filter input through the source resistance
+vdin din 0 0
+bip ip 0 v=1.3+v(din)/2
+bin in 0 v=1.3-v(din)/2
 rip ip inp 1k
 rin in inn 1k
-vop outp 0 1.3
-von outn 0 1.3
+
+* n1 and n2 held through 0 V sources
+vheld held 0 1.3
+vn1p n1p held 0
+vn1n n1n held 0
+vn2p outp held 0
+vn2n outn held 0
 
 {CONTROL_START}
-dc vid -0.2 0.2 0.0025
-let iout = i(vop) - i(von)
-wrdata cell_dc.txt iout
+dc vdin -0.2 0.2 0.0025
+let iout = i(vn1p) - i(vn1n)
+wrdata core_dc.txt iout
 .endc
 .end
 """
+
 
 # ----------------------------------------------------------------------------
 # Running
@@ -199,9 +209,10 @@ def main():
                 / (ac.column("v(inp)") - ac.column("v(inn)")))
     print(f"f3db_mhz = {cutoff_3db(ac.scale, response) / 1e6:.5g}")
 
-    run(directory, "cell", cell_deck(code))
-    cell = read_wrdata(directory / "cell_dc.txt")
-    deviation, _ = gm_deviation(cell.scale, cell.column("iout"), 0.15)
+    print(f"gm_deviation: G1 of gm_core from {os.environ['SIGNOFF_NETLIST']}")
+    run(directory, "core", core_deck(code))
+    core = read_wrdata(directory / "core_dc.txt")
+    deviation, _ = gm_deviation(core.scale, core.column("iout"), 0.15)
     print(f"gm_dev_pct = {deviation:.4g}")
 
     run(directory, "noise", filter_deck(code, "noise", NOISE_ANALYSIS))
