@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trimmed.py   calibrate, then AC, DC and noise at the code
+# trimmed.py   calibrate, then filter and core figures at the code
 # ============================================================================
 """The noise figure is an estimate from .noise on the filter path with the
 clock stopped, because ngspice has no periodic noise analysis."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,12 +14,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.figures import cutoff_3db, gm_deviation, integrated_noise  # noqa: E402
+from measure.figures import (  # noqa: E402
+    cutoff_3db, gm_deviation, integrated_noise, worst_shift_pct)
 from measure.wrdata import read_wrdata  # noqa: E402
 
 CODE_BITS = 6
 CALIBRATION_END = 25e-6
 RESET_RELEASE = 2e-6
+
+# ends of the operating range, for the held-code runs
+TEMPERATURE_ENDS = (-40.0, 85.0)
+SUPPLY_ENDS = (1.7, 1.9)
+
+TEMPERATURE_LINE = re.compile(r"^[ \t]*\.temp[ \t]+(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
+SUPPLY_LINE = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$",
+                         re.MULTILINE | re.IGNORECASE)
 
 # Reference pins at the weak end of their stated source: 100 Ohm with only
 # 10 pF, where Cs samples a pin that has recovered while the master sees its
@@ -39,8 +49,9 @@ option numdgt=7"""
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def header(title):
-    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+def header(title, corner_header=None):
+    corner_header = corner_header or os.environ["SIGNOFF_HEADER"]
+    return (f"{title}\n.include {corner_header}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n")
 
 
@@ -108,8 +119,8 @@ wrdata calibration.txt v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(xcal.intp) 
 """
 
 
-def filter_deck(code, name, analysis):
-    return header(f"trimmed: filter {name} at code {code}") + f"""
+def filter_deck(code, name, analysis, corner_header=None):
+    return header(f"trimmed: filter {name} at code {code}", corner_header) + f"""
 .include {ROOT}/circuit/biquad.sp
 {coded_bias(code)}
 xbq inp inn outp outn pg ns vcasn vcm ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 biquad
@@ -131,8 +142,10 @@ cadcn outn 0 0.5p
 """
 
 
-AC_ANALYSIS = """ac dec 50 1k 20meg
-wrdata ac.txt v(outp) v(outn) v(inp) v(inn)"""
+def ac_analysis(name):
+    return f"""ac dec 50 1k 20meg
+wrdata {name}.txt v(outp) v(outn) v(inp) v(inn)"""
+
 
 NOISE_ANALYSIS = """noise v(outp,outn) vdm dec 50 1k 1meg
 setplot noise1
@@ -171,6 +184,38 @@ wrdata core_dc.txt iout
 
 
 # ----------------------------------------------------------------------------
+# Held-code corners
+# ----------------------------------------------------------------------------
+def only_line(pattern, text, what):
+    found = list(pattern.finditer(text))
+    if len(found) != 1:
+        raise RuntimeError(f"{what} line found {len(found)} times in "
+                           f"{os.environ['SIGNOFF_HEADER']}, expected exactly once")
+    return found[0]
+
+
+def run_conditions(text):
+    temperature = only_line(TEMPERATURE_LINE, text, ".temp")
+    supply = only_line(SUPPLY_LINE, text, ".param vdd")
+    return float(temperature.group(1)), float(supply.group(1))
+
+
+def held_header(text, temperature, supply):
+    only_line(TEMPERATURE_LINE, text, ".temp")
+    only_line(SUPPLY_LINE, text, ".param vdd")
+    text = TEMPERATURE_LINE.sub(f".temp {temperature:g}", text)
+    return SUPPLY_LINE.sub(f".param vdd={supply:g}", text)
+
+
+def temperature_label(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
+def supply_label(supply):
+    return f"{supply:g}".replace(".", "v")
+
+
+# ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------
 def run(directory, name, deck):
@@ -196,18 +241,47 @@ def selected_code(table, at_time):
     return code
 
 
+def cutoff(directory, name, code, corner_header=None):
+    run(directory, name, filter_deck(code, name, ac_analysis(name), corner_header))
+    ac = read_wrdata(directory / f"{name}.txt")
+    response = ((ac.column("v(outp)") - ac.column("v(outn)"))
+                / (ac.column("v(inp)") - ac.column("v(inn)")))
+    return cutoff_3db(ac.scale, response)
+
+
+def held_cutoff(directory, code, corner_text, name, temperature, supply):
+    path = directory / f"header_{name}.spice"
+    path.write_text(held_header(corner_text, temperature, supply))
+    value = cutoff(directory, f"ac_{name}", code, path)
+    print(f"f3db_{name}_mhz = {value / 1e6:.5g}")
+    return value
+
+
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
+    corner_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    temperature, supply = run_conditions(corner_text)
+
     run(directory, "calibration", calibration_deck())
     table = read_wrdata(directory / "calibration.txt")
     code = selected_code(table, CALIBRATION_END - 0.2e-6)
     print(f"code = {code}")
 
-    run(directory, "ac", filter_deck(code, "ac", AC_ANALYSIS))
-    ac = read_wrdata(directory / "ac.txt")
-    response = ((ac.column("v(outp)") - ac.column("v(outn)"))
-                / (ac.column("v(inp)") - ac.column("v(inn)")))
-    print(f"f3db_mhz = {cutoff_3db(ac.scale, response) / 1e6:.5g}")
+    calibrated = cutoff(directory, "ac", code)
+    print(f"f3db_mhz = {calibrated / 1e6:.5g}")
+
+    # code held at the other temperature ends
+    ends = [end for end in TEMPERATURE_ENDS if abs(end - temperature) > 1e-9]
+    cutoffs = [held_cutoff(directory, code, corner_text, f"held_{temperature_label(end)}",
+                           end, supply) for end in ends]
+    steps = [end - temperature for end in ends]
+    print(f"held_drift_pct_per_c = {worst_shift_pct(calibrated, cutoffs, steps):.4g}")
+
+    # code held at the other supply ends
+    ends = [end for end in SUPPLY_ENDS if abs(end - supply) > 1e-9]
+    cutoffs = [held_cutoff(directory, code, corner_text, f"held_{supply_label(end)}",
+                           temperature, end) for end in ends]
+    print(f"held_supply_shift_pct = {worst_shift_pct(calibrated, cutoffs):.4g}")
 
     print(f"gm_deviation: G1 of gm_core from {os.environ['SIGNOFF_NETLIST']}")
     run(directory, "core", core_deck(code))
