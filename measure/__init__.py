@@ -13,6 +13,7 @@ from measure.figures import (
     settling_time,
     tone_analysis,
     tone_gain_db,
+    worst_shift_pct,
 )
 
 __all__ = [
@@ -29,4 +30,5 @@ __all__ = [
     "settling_time",
     "tone_analysis",
     "tone_gain_db",
+    "worst_shift_pct",
 ]
