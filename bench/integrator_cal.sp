@@ -53,10 +53,10 @@ integrator, SC reference and master stand-in through one calibration bit
 * ----------------------------------------------------------------------------
 * Supply, bias and references
 * ----------------------------------------------------------------------------
-* Reference pins at the weak end of their stated source, 100 Ohm per pin
-* with only 10 pF to vss
-.param r_source = 100
-.param c_pin    = 10p
+* Reference pins at the weak end of their stated source, 1 kOhm per pin
+* with 1 nF to vss
+.param r_source = 1k
+.param c_pin    = 1n
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

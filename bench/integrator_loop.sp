@@ -19,10 +19,10 @@ vcm_src vcm_s 0 {vcm_ref}
 rcm     vcm_s vcm 1k
 vrefp_s refp_s 0 {vcm_ref+vref/2}
 vrefn_s refn_s 0 {vcm_ref-vref/2}
-rrefp   refp_s refp 100
-rrefn   refn_s refn 100
-crefp   refp 0 10p
-crefn   refn 0 10p
+rrefp   refp_s refp 1k
+rrefn   refn_s refn 1k
+crefp   refp 0 1n
+crefn   refn 0 1n
 
 * controls: integrating, straight chopper state, Cs in phi2
 vreset  ch_reset   0 0

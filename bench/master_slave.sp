@@ -22,8 +22,8 @@ bip ip 0 v={vcm_ref}+v(id)/2
 bin in 0 v={vcm_ref}-v(id)/2
 
 * reference pins at their stated source, and the common-mode pin
-rrefp ip refp 100
-rrefn in refn 100
+rrefp ip refp 1k
+rrefn in refn 1k
 vvcm vcms 0 1.3
 rvcm vcms vcm 1k
 xbias vcm vcasn ib_dac ns ib_g ib_c ib_twin ib5 ib6 ib7

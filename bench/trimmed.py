@@ -30,15 +30,13 @@ TEMPERATURE_LINE = re.compile(r"^[ \t]*\.temp[ \t]+(\S+)[ \t]*$", re.MULTILINE |
 SUPPLY_LINE = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$",
                          re.MULTILINE | re.IGNORECASE)
 
-# Reference pins at the weak end of their stated source: 100 Ohm with only
-# 10 pF, where Cs samples a pin that has recovered while the master sees its
-# average.
+# Reference pins at the weak end of their stated source, 1 kOhm with 1 nF
 REFERENCE_PINS = """vrefp refps 0 1.35
 vrefn refns 0 1.25
-rrefp refps refp 100
-rrefn refns refn 100
-crefp refp 0 10p
-crefn refn 0 10p"""
+rrefp refps refp 1k
+rrefn refns refn 1k
+crefp refp 0 1n
+crefn refn 0 1n"""
 
 CONTROL_START = """.control
 set num_threads=1

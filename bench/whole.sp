@@ -15,14 +15,15 @@ whole testbench: power-up, calibration on a fast clock, tone, then a retune on t
 * Power-up order and timing
 * ----------------------------------------------------------------------------
 * supply, then reference and common mode, then clock, then reset release
+* once the reference pins have settled within 0.1%, 7 RC of their source
 .param tramp    = 2u
 .param tref     = 2.2u
 .param tclk     = 2.5u
-.param trelease = 3u
+.param trelease = 9.5u
 .param pfast    = {250n/1.05}
 .param pslow    = 250n
-.param tswitch  = {tclk + 160.75*pfast}
-.param tretune  = 42u
+.param tswitch  = {tclk + 168.75*pfast}
+.param tretune  = 44u
 .param tstop    = 90u
 .csparam trelease = {trelease}
 .csparam tretune  = {tretune}
@@ -41,10 +42,10 @@ csup vdd 0 1n
 * reference and common-mode pins at their stated sources
 vrefp refps 0 pwl(0 0 {tramp} 0 {tref} {vcm_in+vref/2})
 vrefn refns 0 pwl(0 0 {tramp} 0 {tref} {vcm_in-vref/2})
-rrefp refps refp 100
-rrefn refns refn 100
-crefp refp 0 10p
-crefn refn 0 10p
+rrefp refps refp 1k
+rrefn refns refn 1k
+crefp refp 0 1n
+crefn refn 0 1n
 vvcm vcms 0 pwl(0 0 {tramp} 0 {tref} {vcm_in})
 rvcm vcms vcm 1k
 

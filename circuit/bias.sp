@@ -40,6 +40,13 @@ XRC  cg    cf    vss sky130_fd_pr__res_high_po w=0.5 l=190
 XCC  vcasn vcasn cg  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
 *   cascode replica at its current density
 XCP  vcasn pb    vdd vdd sky130_fd_pr__pfet_01v8     w=12   l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCV1 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCV2 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCV3 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCV4 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCV5 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+*   2 pF, so the master's cascodes, which switch on and off with the
+*   calibration path, kick the filter's cascode gate less
 
 * outputs
 XO0  ib0  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58

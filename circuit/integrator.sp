@@ -19,6 +19,11 @@ XMDN powerb power_down vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * ----------------------------------------------------------------------------
 XMBS ibias powerb nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   series switch, opens the ibias path at power-down (80 mV drop at 5 uA)
+XMBD ibias power_down dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBX dump dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   at power-down the 5 uA goes to a copy of XMB0, so the bias output that
+*   feeds ibias stays saturated and waking the integrator does not kick
+*   the bias's shared PMOS gate
 XMB0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *   5 uA reference diode, long for mirror accuracy. It also biases the
 *   bottom-plate followers of the SC reference.

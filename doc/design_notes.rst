@@ -492,6 +492,85 @@ a copy of the testbench with the hold open, gave at least 61.3 deg over
 codes 8 to 56 at the three corners, and 44.5 and 40.8 deg at codes 0 and 63
 at ff_hot.
 
+2.37 Waking the calibration path kicked the running bias
+-------------------------------------------------------
+
+The first retune in ``whole`` at tt (``signoff sim`` on the working tree of
+commit 429f288) moved the held pgf by only 0.3 mV while the search walked
+the DAC, yet the shifters' sink line ns rose by 10.7 mV. A copy of the
+testbench that saved the bias lines showed why. In the cycle after hold
+rose, power_down fell and the bias lines of the master (through
+``bias_switch``) and of the integrator (through its own series switch)
+closed again. While they were open, the bias's PMOS outputs that feed them
+had fallen into triode with their drains near vdd. Closing them swung those
+drains by about 1 V and pulled on the gate line pb that every PMOS output
+of the bias shares. pb fell by 20 mV, and ns, the filter cells' bias diodes
+and the DAC's unit current rose by 7 to 11 mV for about 1 us, which moves
+the filter's V_B by several DAC steps for that time. At done the same
+happened in reverse, and the master's cascodes, switching with its tail,
+kicked the shared cascode gate vcasn by up to 330 mV. Both switches now
+steer the line's current into a diode at the block's level while powered
+down, so the bias outputs never leave saturation, and vcasn carries 2 pF
+of MIM.
+
+2.38 The master saw the average of the reference pins
+-----------------------------------------------------
+
+Cs draws its charge from each reference pin at the start of phi1 and samples
+the pin at the end of phi1, after the pin has recovered. The master takes the
+same pin through its input chopper and so integrates the pin's average, which
+lies lower by the source resistance times the average current of Cs (about
+1.2 uA). The search then selects a Gm that is too high by the ratio of the
+two. With 10 pF per pin the error grows with the source resistance, and at
+100 Ohm it already takes the packet error over its limit. The figures at tt
+are listed in the following table (``integrator_cal`` with ``--at`` on
+r_source and c_pin, and ``trimmed`` with its pins set to each source, both
+schematic). The balance is the code at which the integrator's output at the
+strobe crosses zero, interpolated between the last two trials of the search.
+
+================  ===========  ==========  =============  ====  ============  =======
+Source per pin    ref_pct (%)  packet (%)  threshold (%)  code  cutoff (MHz)  balance
+================  ===========  ==========  =============  ====  ============  =======
+1 kOhm, 10 pF     2.44         2.34        8.14           35    1.0499        35.06
+100 Ohm, 10 pF    0.29         0.58        6.23           34    1.0302        34.04
+30 Ohm, 10 pF     0.08         0.41        6.07
+1 kOhm, 1 nF      -0.03        0.27        5.93           33    1.0116        33.86
+================  ===========  ==========  =============  ====  ============  =======
+
+A sampled master input was simulated as a fix. Per pin, a capacitor Cr
+sampled the pin in phi1 through a switch of the style of the Cs switch and
+shared its charge with a hold capacitor Cm in phi2, and the hold node took
+the place of the pin at the input chopper. The hold nodes settle to the
+end-of-phi1 value of the pins within a few cycles, and with a stand-in master
+that reads them directly the packet error was -0.10%, 0.22% and 0.21% with
+1 kOhm and 10 pF, 100 Ohm and 10 pF, and 1 kOhm and 1 nF (Cr and Cm of
+10 units per side). The transistor master does not read the hold nodes
+directly. Its gates hold about 100 fF differential (an AC analysis of the
+master of ``master_slave`` at tt), and each reversal of the input chopper
+moves about 19 fC per side between the gates and the hold nodes. The hold
+nodes are isolated from the pins for the rest of that phi1 and recover only
+by the share of Cr in each phi2, so the master sees less than the reference
+after every reversal, and the reversal in the middle of each bit falls inside
+the integration. In the calibration with 1 kOhm and 10 pF the held reference
+dropped by 9.2% at the reversal and halved in each cycle with 10 units per
+capacitor, and dropped by 2.4% with 40 units. Over the first bit the master
+saw 1.72% and 0.56% less than the pins' end-of-phi1 value, and the trimmed
+filter balanced at 34.80 (code 34, 1.0302 MHz) and 33.92 (code 33,
+1.0116 MHz). These runs were ``signoff sim`` of ``integrator_cal`` and
+``trimmed`` at tt on a copy of the working tree of commit 4e29f45 with the
+sampler added, and a transient of its calibration deck to 9.5 us for the hold
+nodes.
+
+A hold that takes only end-of-phi1 samples keeps the reversal's loss for at
+least the rest of that phi1. At 100 mV the loss is then at least about 25 fF
+divided by the hold capacitance per side, so 0.1% needs about 25 pF per side.
+The 40-unit trial already holds seven times the MIM of Cs and still lost
+0.56%. The sampler was therefore not placed in the calibration path. The reference pins are
+therefore stated with their source: at most 1 kOhm with at least 1 nF to
+vss, so that the pin barely moves within a cycle, or at most 30 Ohm with
+at least 10 pF, so that the pin's average lies within R times 1.2 uA of
+its sampled value. Every testbench runs the first at its weak end.
+
 3. Cutoff budget
 ================
 

@@ -15,7 +15,9 @@ cases through them at the worst corner. Each finding below came with a
 failing case. A second review of the architecture later added three more
 cases, which are listed in section 3, and a review of the first cut added
 five, which are listed in section 4, and a review of the crossings added
-five, which are listed in section 5. Figures in sections 2 and 3 are
+five, which are listed in section 5. The review of the finished
+specification and of the work beyond it added fifteen, which are listed in
+section 8. Figures in sections 2 and 3 are
 schematic figures from the ``signoff run`` of commit 7020b23 unless they
 name another run.
 
@@ -344,3 +346,131 @@ the square-law solver gives for its 273 Ohm at 0.3 V overdrive gave 1.35%,
 5.43% and 1.41% at tt, ss_cold and ff_hot. A size of M5, M6 or M7 only moves
 the triode resistance, and nine runs at tt that took it from 230 Ohm to M5
 and M6 held off stayed under 4.3%.
+
+8. Review of the finished specification
+=======================================
+
+With every row of the specification met, the product was reviewed as a
+user meets it, and the plan for the work beyond the specification was
+reviewed again. The fifteen cases below are numbered as in the Claritytune
+Design Review. Findings 20, 26, 27, 29, 31 and 32 belong to later work
+(the margins of the cutoff, the scaling for the noise stretch and the
+fourth-order version) and are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - With the code that 27 C selects held, the cutoff at tt moves to
+       about 1.2 MHz at -40 C and 0.9 MHz at 85 C, while the datasheet read
+       as if 5% held over temperature.
+     - breaks the product in service
+     - A retune in service, the held-code drift measured and stated, and
+       bias changes tried against it.
+     - Row held_drift (``trimmed``, the held code at the other temperature
+       end, at the three corners) and its stretch row. DRIFTSTATUS
+   * - 20
+     - The trimmed cutoff sits high by design, the code range is thin at
+       the crossings, the DAC's half unit is a w=0.5 device, and mismatch
+       runs at tt alone.
+     - risks cutoff at crossings and in mismatch
+     - Later work on the margins of the cutoff.
+     - Not yet covered.
+   * - 21
+     - The locked Gm-deviation row was labelled extracted, but the
+       trimmed testbench swept the schematic cell.
+     - breaks a locked row's meaning
+     - ``trimmed`` sweeps G1 of the extracted core at the code it has just
+       selected, and prints which netlist it reads.
+     - Row gm_deviation at the three corners.
+   * - 22
+     - The reference pins carried 1 kOhm and 1 nF in every testbench, and
+       with 10 pF the cutoff moved 2.2%. vcm was the midpoint of refp and
+       refn, the clock had no accuracy budget and the power-up order was
+       not stated.
+     - risks cutoff in the user's system
+     - REFFIX vcm has its own pin. The datasheet states the clock accuracy
+       (0.5%) and the power-up order, which ``whole`` runs.
+     - Row integrator_packet_error at the stated source, and rows cutoff
+       and function with every testbench at that source.
+   * - 23
+     - A reset after done walked the running filter's DAC through trial
+       codes for 22 us.
+     - breaks the product in service
+     - A retune pin. During its search the filter's shifter gate is held
+       on 2 pF by ``pg_hold`` and reconnected at done.
+     - ``whole`` runs a retune at every corner with a tone running: rows
+       retune_vb_move and retune_code_shift, and function after the
+       retune. Rows hold_step and hold_droop (``pg_hold``). The logic
+       testbench's retune cases (row logic_bench).
+   * - 24
+     - Bias tracking cannot hold the cutoff over temperature: the bias core
+       runs in moderate inversion, Gm follows V_B with a slope of 0.54, and
+       both usable poly resistors rise with temperature.
+     - breaks the plan's drift fix
+     - The retune is the answer in service, and the drift is stated.
+     - Row held_drift and the Claritytune Held-Code Drift Attempts.
+   * - 25
+     - Two DAC copies on one replica loop cannot search apart, and a loop
+       each loses the offset cancellation.
+     - breaks the retune's accuracy
+     - One DAC and one replica loop, with the filter's pgf held.
+     - ``whole``: code C after the retune against the code ``trimmed``
+       selects at the same corner, and row retune_vb_move.
+   * - 26
+     - A non-MIM share of C2 under 15% cannot be reached within 650 uA.
+     - blocks the centring plan
+     - Later work on the margins of the cutoff.
+     - Not yet covered.
+   * - 27
+     - The fourth-order version with unit capacitors misses 200 uVrms.
+     - breaks the fourth-order rows
+     - Later work on the fourth-order version.
+     - Not yet covered.
+   * - 28
+     - The calibration budget plus drift and DAC copies is 8% in service
+       against 5%, before any clock error.
+     - risks the in-service claim
+     - The datasheet states the drift per C, the clock accuracy and the
+       temperature step after which a retune is due.
+     - The Claritytune Datasheet, section 8, from the runs of rows
+       held_drift and cutoff.
+   * - 29
+     - A cutoff row of 0.99 to 1.01 MHz cannot hold with the DAC's steps.
+     - breaks the centring rows
+     - Later work on the margins of the cutoff.
+     - Not yet covered.
+   * - 30
+     - The runs of the new work do not fit CI's 30 minutes.
+     - costs time
+     - The retune runs inside ``whole``, one transient a corner. The
+       later long records are make targets.
+     - The CI time of each landing, recorded in the README. CITIME
+   * - 31
+     - The scale for the noise stretch leaves the noise over 150 uVrms
+       and the current near 650 uA.
+     - breaks the noise stretch
+     - Later work on the scale.
+     - Not yet covered.
+   * - 32
+     - The 250 kHz band's current after done is over 450 uA at the scale
+       first planned.
+     - breaks the fourth-order current row
+     - Later work on the fourth-order version.
+     - Not yet covered.
+   * - 33
+     - At the ff, 1.9 V, -40 C crossing the trimmed cutoff was 1.048 MHz,
+       so with the clock 0.5% fast the cutoff is outside 5% just after a
+       retune.
+     - breaks the in-service claim at a corner of the range
+     - The in-service budget takes the worst trimmed cutoff over the
+       corners and crossings, and states the retune step where it is
+       smallest. The crossing rows belong to the later work on margins.
+     - The Claritytune Datasheet, section 8. The crossing rows are not yet
+       built.

@@ -5,25 +5,31 @@
 Claritytune is a 1 MHz second-order gm-C low-pass filter IP on SKY130 for the
 inductor-current telemetry channel of a power-management chip. It sits in
 front of the chip's ADC, next to switching logic, runs from one 1.8 V supply
-and tunes its own cutoff at power-up. Its four transconductors are
-linearized bias-offset cells, in which two triode MOS resistors degenerate
-the offset pair and a source follower sets their gate drive, so Gm stays
-flat over the input range. A 6-bit successive-approximation search weighs a
-master transconductor against a switched-capacitor reference at 4 MHz and
-trims the offset voltage V_B of every cell, so the cutoff lands within 5% of
-1 MHz at every corner. After calibration the calibration blocks are powered
-down and the filter runs unclocked.
+and tunes its own cutoff at power-up and whenever the system asks for a
+retune. Its four transconductors are linearized bias-offset cells, in which
+two triode MOS resistors degenerate the offset pair and a source follower
+sets their gate drive, so Gm stays flat over the input range. A 6-bit
+successive-approximation search weighs a master transconductor against a
+switched-capacitor reference at 4 MHz and trims the offset voltage V_B of
+every cell, so the cutoff lands within 5% of 1 MHz at every corner, at the
+temperature of the search. After the search the calibration blocks are
+powered down and the filter runs unclocked. A retune runs the same search
+while the filter keeps filtering, with its V_B held on a capacitor.
 
 ## 2. Features
 
-- -3 dB cutoff of 1 MHz within 5% after power-up trim, over process, 1.7 to
+- -3 dB cutoff of 1 MHz within 5% just after a search, over process, 1.7 to
   1.9 V and -40 to 85 C
+- Retune in service on request, 23 us at 4 MHz, with the filter's V_B held
 - Maximally flat (Butterworth) second-order low-pass response, 0 dB DC gain
 - HD3 at or below -40 dBc for a 100 kHz tone of 200 mVpp differential
 - Output noise under 200 uVrms from 1 kHz to 1 MHz
 - Calibration done 22 us after reset release with a 4 MHz clock
 - Under 650 uA from the supply
 - Drawn transconductor core of 585 x 99 um, DRC and LVS clean
+
+With the code held, the cutoff drifts with temperature by the figure of
+section 8, so the system must request a retune after a temperature change.
 
 ## 3. Block diagram
 
@@ -44,9 +50,11 @@ The filter path and the calibration path are shown below.
              +-------+  +------+  +-------+  | Ch, chopped|  +-----------+
                  Cs switched at 4 MHz ------>| OTA        |
                                              +------------+
- clk, rst_n ------------> [ cal_search ] --> code[5:0], done
- code[5:0], half --> [ trim DAC and shifter replica ] --> V_B of G1, G2, G3a,
-                      G3b and Gm (half a unit low during the search)
+ clk, rst_n, retune --> [ cal_search ] --> code[5:0], done, hold
+ code[5:0], half --> [ trim DAC and shifter replica ] --> pg --> V_B of Gm
+                                                          |
+                          hold --> [ switch, 2 pF ] ---> pgf --> V_B of G1,
+                                                                G2, G3a, G3b
 ```
 
 ## 4. Pins
@@ -59,20 +67,22 @@ The pins and their levels are listed in the following table.
 | vss | supply | 0 V | ground |
 | inp, inn | input | common mode 1.2 to 1.4 V, 200 mVpp differential full scale | filter input, driven from up to 1 kOhm per side |
 | outp, outn | output | common mode 1.30 V | filter output into a buffered ADC input of 0.5 pF per side |
-| refp, refn | input | 1.35 V and 1.25 V (100 mV differential around 1.30 V) | calibration reference and node common mode, each from at most 1 kOhm with at least 1 nF to vss |
-| clk | input | CMOS, 0 to vdd, 4 MHz, 50% duty | calibration clock, 1 ns edges from 50 Ohm |
-| rst_n | input | CMOS, active low, from 100 Ohm | calibration starts 16 clock cycles after release |
-| done | output | CMOS | high when the code is held |
+| refp, refn | input | 1.35 V and 1.25 V (100 mV differential around 1.30 V) | calibration reference, REFSOURCE |
+| vcm | input | 1.30 V within 20 mV | node common mode, from at most 1 kOhm; it drives gates only |
+| clk | input | CMOS, 0 to vdd, 4 MHz within 0.5%, 50% duty | calibration clock, 1 ns edges from 50 Ohm |
+| rst_n | input | CMOS, active low, from 100 Ohm | power-up search starts 16 clock cycles after release |
+| retune | input | CMOS, active high, at least 2 clock periods | a rising edge after done starts a retune |
+| done | output | CMOS | high when the code is held and no search runs |
 | code[5:0] | output | CMOS | selected trim code |
 
-The reference pins must stay applied while the filter runs, because their
-midpoint is the node common mode. A directly sampled ADC needs its own
-driver, because a 0.5 pF sampling capacitor switched at 4 MHz would load the
-output node with 2 uS.
+The reference pins and the clock set the cutoff, which follows the clock
+one for one. They must be applied during every search. A directly sampled
+ADC needs its own driver, because a 0.5 pF sampling capacitor switched at
+4 MHz would load the output node with 2 uS.
 
 ## 5. Operating conditions
 
-The conditions over which every row of section 7 is held are listed in the
+The conditions over which every row of section 9 is held are listed in the
 following table.
 
 | Parameter | Min | Typical | Max | Unit |
@@ -81,22 +91,71 @@ following table.
 | Junction temperature | -40 | 27 | 85 | C |
 | Input common mode | 1.2 | 1.3 | 1.4 | V |
 | Input amplitude, differential | | 200 | | mVpp |
-| Calibration clock | | 4 | | MHz |
+| Calibration clock | 3.98 | 4 | 4.02 | MHz |
 | Reference, differential | | 100 | | mV |
+| Common-mode pin vcm | 1.28 | 1.30 | 1.32 | V |
 | Output load per side | | 0.5 | | pF |
 
 ## 6. Power-up sequence
 
-Hold rst_n low while the supply ramps, and run the clock. After rst_n is
-released, the search waits 16 cycles for the bias, the level shifters and
-the master's loops to settle, then decides one bit every 12 cycles (3 cycles
-with the integrator in reset, 4 integrating, 4 integrating chopped, 1
-strobe). done rises at cycle 88, 22 us after release at 4 MHz, and the code
-is held. The master, the integrator and the comparator are then powered
-down and the Cs phases stop, so the clock may be stopped. A new calibration
-starts on the next release of rst_n.
+The supply comes first, then the reference pins and vcm, then the clock,
+and rst_n is released last. The whole-circuit testbench runs this order:
+the supply ramps from 0 to vdd in 2 us, the reference pins and vcm rise
+from 0 to their levels between 2.0 and 2.2 us, the clock starts at 2.5 us
+and rst_n is released at 3 us. Hold rst_n low while the supply ramps.
+After rst_n is released, the search waits 16 cycles for the bias, the level
+shifters and the master's loops to settle, then decides one bit every 12
+cycles (3 cycles with the integrator in reset, 4 integrating, 4 integrating
+chopped, 1 strobe). done rises at cycle 88, 22 us after release at 4 MHz,
+and the code is held. The master, the integrator and the comparator are
+then powered down and the Cs phases stop. The clock may be stopped, but it
+must run again for a retune. A reset at any time starts a new power-up
+search, during which the filter follows the trial codes.
 
-## 7. Characteristics
+## 7. Retune
+
+A retune finds the code again while the filter keeps filtering, for example
+after the die temperature has moved. It is requested by a rising edge on
+retune while done is high. The request is synchronised by two flip-flops,
+and in the next cycle the search opens the hold switch alone and lowers
+done, so the filter's shifter gate pgf keeps its voltage on the 2 pF hold
+capacitor before the DAC moves. One cycle later the power-up sequence runs
+as after a reset, with the calibration path powered up from the running
+bias while the filter stays on the held pgf. When done rises, the new code
+is set and the hold switch closes on the same edge, so the filter steps
+once from the old code to the new one. From the rising edge of retune, done
+rises on the 92nd clock edge, 23 us at 4 MHz.
+
+The cases that the search handles are listed in the following table. Each
+is a case of the self-checking search testbench (`logic`).
+
+| Case | Behaviour |
+|---|---|
+| retune rises while done is high | retune as above |
+| retune rises while a search runs | ignored and not stored; done rises at its time with the search's code |
+| retune held high across reset release or across done | no retune; only a rising edge seen while done is high starts one |
+| rst_n asserted during a retune | every output clears at once, hold falls, and a power-up search follows release |
+| clock stopped during a retune | every output holds and pgf stays held; the search resumes on the next edge |
+| retune pulse | at least 2 clock periods high, and 2 low before the next request |
+
+What the filter sees during a retune is listed in the following table, from
+the whole-circuit testbench, which calibrates with the clock 5% fast from
+power-up (code B), returns the clock to 4 MHz and requests a retune
+(code C) with a 100 kHz tone of 200 mVpp running throughout. RETUNETABLE
+
+The hold switch keeps pgf within HOLDFIG (`pg_hold` at the three corners,
+schematic). A clock that stops during a retune leaves the filter on the held
+pgf, which droops by at most DROOPFIG of a DAC step in 1 ms, so a stop of
+a few milliseconds moves the cutoff by less than one code.
+
+## 8. Cutoff in service
+
+The cutoff error just after a search is the calibration term. While the
+code is held, the cutoff drifts with the die temperature, and it follows
+the clock frequency one for one. The in-service error is the sum of these
+three terms, listed in the following table. BUDGETTABLE
+
+## 9. Characteristics
 
 Every row of the specification and of the project is listed in the
 following table with its least, typical (tt, 27 C) and greatest figure over
@@ -153,7 +212,7 @@ clock stopped, because ngspice has no periodic noise analysis. The stretch
 rows (model HD3 at or below -45 dBc, noise at or below 150 uVrms) gate
 nothing.
 
-## 8. Typical curves
+## 10. Typical curves
 
 The curves below are written by doc/plots.py (`make datasheet-plots`) from
 the same run and from the model's records of its model bench (`make
@@ -169,7 +228,7 @@ model-records`).
 
 ![Calibration transient at tt](calibration.png)
 
-## 9. Layout
+## 11. Layout
 
 The drawn core holds the four filter transconductors and their two CMFB
 blocks in 585 x 99 um. It passes Magic DRC, KLayout DRC and netgen LVS. The
@@ -179,7 +238,7 @@ takes 3442 um2 of core area with 191 cells (tap cells included, fillers not), in
 
 ![Drawn gm_core](gm_core_layout.png)
 
-## 10. Not run and open
+## 12. Not run and open
 
 Every row of section 7 is met at the sign-off corners and over the ten
 mismatch samples, except the stretch row on noise (180.6 uVrms against
