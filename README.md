@@ -3,7 +3,8 @@
 Claritytune is a 1 MHz second-order gm-C low-pass filter IP on SKY130 for the
 inductor-current telemetry channel of a power-management chip. It sits in
 front of the chip's ADC, runs from 1.7 to 1.9 V over -40 to 85 C, and tunes
-its own cutoff at power-up. Its transconductors are linearized bias-offset
+its own cutoff at power-up and again whenever the system requests a retune.
+Its transconductors are linearized bias-offset
 cells: two triode MOS resistors in the sources of the offset pair, driven by
 a source follower at a fraction beta of the tail current, keep Gm flat over
 the input range ("A Method to Improve Linearity of a Variable Operating Range
@@ -14,7 +15,13 @@ resistor clocked at 4 MHz. A chopped integrator takes their difference, a
 StrongARM comparator takes its sign, and a successive-approximation search in
 SystemVerilog sets the 6-bit trim code of the offset voltage V_B of every
 transconductor. The search finishes 22 us after reset, then powers the
-calibration blocks down, and the filter runs unclocked.
+calibration blocks down, and the filter runs unclocked. A rising edge on
+retune runs the same search in service: the filter's shifter gate is held on
+a 2 pF capacitor while the search walks the shared DAC, and it is
+reconnected at done, so the filter steps once from the old code to the new.
+With the code held, the cutoff drifts with temperature (the Claritytune
+Datasheet, section 8), so the system requests a retune after a temperature
+change.
 
 ```
              +------+  n1   +------+  n2
@@ -31,9 +38,11 @@ calibration blocks down, and the filter runs unclocked.
              +-------+  +------+  +-------+  | Ch, chopped|  +-----------+
                  Cs switched at 4 MHz ------>| OTA        |
                                              +------------+
- clk, rst_n ------------> [ cal_search ] --> code[5:0], done
- code[5:0], half --> [ trim DAC and shifter replica ] --> V_B of G1, G2, G3a,
-                      G3b and Gm (half a unit low during the search)
+ clk, rst_n, retune --> [ cal_search ] --> code[5:0], done, hold
+ code[5:0], half --> [ trim DAC and shifter replica ] --> pg --> V_B of Gm
+                                                          |
+                          hold --> [ switch, 2 pF ] ---> pgf --> V_B of G1,
+                                                                G2, G3a, G3b
 ```
 
 ## 1. Results
@@ -89,11 +98,17 @@ The pins are listed in the following table.
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | 200 mVpp differential full scale, common mode 1.2 to 1.4 V |
 | outp, outn | output | filtered output into the ADC's buffered input, 0.5 pF per side |
-| clk | input | 4 MHz calibration clock |
-| rst_n | input | active low, calibration starts 16 cycles after release |
-| refp, refn | input | 100 mV differential around 1.30 V, each from at most 1 kOhm with at least 1 nF to vss; they must stay applied while the filter runs, because their midpoint is the node common mode vcm |
-| done | output | calibration finished, code held |
+| clk | input | 4 MHz within 0.5% calibration clock; the cutoff follows it one for one |
+| rst_n | input | active low, power-up search starts 16 cycles after release |
+| retune | input | active high, at least 2 clock periods; a rising edge after done starts a retune |
+| refp, refn | input | 100 mV differential around 1.30 V, each from at most 1 kOhm with at least 1 nF to vss, or from at most 30 Ohm with at least 10 pF |
+| vcm | input | node common mode, 1.30 V within 20 mV, from at most 1 kOhm |
+| done | output | search finished, code held |
 | code[5:0] | output | selected trim code |
+
+The power-up order is supply, reference pins and vcm, clock, then the
+release of rst_n once the reference pins have settled (the Claritytune
+Datasheet, section 6).
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off
 command), ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog,
@@ -107,7 +122,7 @@ The commands below do the work on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the search's co-simulation model, runs the whole circuit at tt from the supply ramp to a 100 kHz tone, then the trimmed filter at tt, and prints their figures |
+| `make sim` | builds the search's co-simulation model, runs the whole circuit at tt from the supply ramp through a retune with a 100 kHz tone, then the trimmed filter at tt, and prints their figures |
 | `make layout` | draws the core with Magic's device generator and `layout/gm_core.py` into `build/layout/gm_core.gds` |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on `signoff/claritytune.toml` and `signoff/claritytune_core.toml` |
 | `make crossings` | outside CI, runs the block benches and the trimmed filter at the crossings of `bench/crossings.toml` into `build/crossings/` |
@@ -131,8 +146,9 @@ the following table.
 
 | Bench | Kind | Figures |
 |---|---|---|
-| whole | deck: supply ramp, reset at its end, calibration, 100 kHz tone of 200 mVpp | cal_time_us, gain_db, hd3_dbc, idd_ua, code |
-| trimmed | command: calibration on the calibration path, then .ac, a cell DC sweep and .noise of the filter at the code | code, f3db_mhz, gm_dev_pct, noise_uvrms |
+| whole | deck: supply ramp, reference, clock and reset release, calibration on a clock 5% fast (code B), the clock back to 4 MHz and a retune (code C), a 100 kHz tone of 200 mVpp throughout | cal_time_us, code_b, code, code_shift, retune_us, vb_move_steps, gain_db, before_gain_db, hd3_dbc, idd_ua, start_glitch_mv, out_glitch_mv |
+| trimmed | command: calibration on the calibration path, then .ac, a DC sweep of G1 of the extracted core and .noise of the filter at the code, and .ac at the held code at the other ends of temperature and supply | code, f3db_mhz, gm_dev_pct, noise_uvrms, held_drift_pct_per_c, held_supply_shift_pct |
+| pg_hold | deck: the hold of the filter's shifter gate, opening step and 1 ms droop at codes 8 to 56 | hold_step_steps, hold_droop_steps |
 | cmfb_loop, shifter_loop, integrator_loop | deck: loop gain by double injection | pm_deg, ugf_mhz |
 | startup | deck: bias on a 10 us and a 0.1 us supply ramp | settle_us |
 | gm_cell | deck: one cell at code 32, input common mode 1.2 to 1.4 V | gm_us, gm_dev_pct, loss_pct, sat_margin_mv |
@@ -148,8 +164,10 @@ The project's own rows are vcm_level (1.28 to 1.32 V), quad_saturation_margin
 (at least 100 mV), cell_gm_deviation (at most 10%, the unit cell at code 32),
 dac_vb_error (within 2%), gm_ratio (within 1%),
 master_common_mode (1.2 to 1.4 V),
-integrator_packet_error (within 0.5%) and integrator_offset_shift (at most
-0.5%). The planted faults are `search_without_half_step` (logic bench),
+integrator_packet_error (within 0.5%), integrator_offset_shift (at most
+0.5%), hold_step (at most 0.1 DAC step), hold_droop (at most 0.5 DAC step in
+1 ms), retune_vb_move (at most 0.1 DAC step), retune_code_shift (1 to 6
+codes) and held_drift (at most 0.25 %/C, stretch 0.1 %/C). The planted faults are `search_without_half_step` (logic bench),
 `replica_on_supply` (dac_vb_error), `tail_mirrored_one_to_one`
 (cell_gm_deviation, and it moves the model's Gm deviation and HD3) and
 `core_dummy_gate_floating` (LVS of the core). The output noise is an estimate from `.noise` on the filter path

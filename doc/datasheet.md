@@ -67,7 +67,7 @@ The pins and their levels are listed in the following table.
 | vss | supply | 0 V | ground |
 | inp, inn | input | common mode 1.2 to 1.4 V, 200 mVpp differential full scale | filter input, driven from up to 1 kOhm per side |
 | outp, outn | output | common mode 1.30 V | filter output into a buffered ADC input of 0.5 pF per side |
-| refp, refn | input | 1.35 V and 1.25 V (100 mV differential around 1.30 V) | calibration reference, REFSOURCE |
+| refp, refn | input | 1.35 V and 1.25 V (100 mV differential around 1.30 V) | calibration reference, each from at most 1 kOhm with at least 1 nF to vss, or from at most 30 Ohm with at least 10 pF |
 | vcm | input | 1.30 V within 20 mV | node common mode, from at most 1 kOhm; it drives gates only |
 | clk | input | CMOS, 0 to vdd, 4 MHz within 0.5%, 50% duty | calibration clock, 1 ns edges from 50 Ohm |
 | rst_n | input | CMOS, active low, from 100 Ohm | power-up search starts 16 clock cycles after release |
