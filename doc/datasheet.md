@@ -99,10 +99,12 @@ following table.
 ## 6. Power-up sequence
 
 The supply comes first, then the reference pins and vcm, then the clock,
-and rst_n is released last. The whole-circuit testbench runs this order:
-the supply ramps from 0 to vdd in 2 us, the reference pins and vcm rise
-from 0 to their levels between 2.0 and 2.2 us, the clock starts at 2.5 us
-and rst_n is released at 3 us. Hold rst_n low while the supply ramps.
+and rst_n is released last, once the reference pins have settled within
+0.1% (7 RC of their source, 7 us with 1 kOhm and 1 nF). The whole-circuit
+testbench runs this order: the supply ramps from 0 to vdd in 2 us, the
+reference pins and vcm rise from 0 to their levels between 2.0 and 2.2 us,
+the clock starts at 2.5 us and rst_n is released at 9.5 us. Hold rst_n low
+while the supply ramps.
 After rst_n is released, the search waits 16 cycles for the bias, the level
 shifters and the master's loops to settle, then decides one bit every 12
 cycles (3 cycles with the integrator in reset, 4 integrating, 4 integrating
