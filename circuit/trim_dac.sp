@@ -127,6 +127,13 @@ XMDR rep rep src vss sky130_fd_pr__nfet_01v8 w=8    l=1.5 ad=2.32 as=2.32 pd=16.
 XMPR rep pg  vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMSR src ns  vss vss sky130_fd_pr__nfet_01v8 w=6    l=4.7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNS ns  ns  vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08  ps=8.08
+XCN1 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCN2 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCN3 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCN4 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCN5 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+*   2 pF on the filter shifters' sink line, so the calibration path's
+*   wake-up moves ns by 0.25 mV rather than 0.4 mV during a retune
 
 * replica loop amplifier
 * The pair's currents are mirrored out, so pgo can sit at the shifters' PMOS
