@@ -511,8 +511,9 @@ happened in reverse, and the master's cascodes, switching with its tail,
 kicked the shared cascode gate vcasn by up to 330 mV. Both switches now
 steer the line's current into a diode at the block's level while powered
 down, so the bias outputs never leave saturation. With that alone the
-filter's V_B still moved 0.70 mV (0.099 DAC step, ``whole`` at tt on the
-working tree of commit 7029397's parent), in a spike of under 0.1 us as
+filter's V_B still moved 0.70 mV (0.099 DAC step, ``whole`` at tt on a
+working tree between commits 582c925 and 7029397, with the reference pins
+then at 100 Ohm and 10 pF), in a spike of under 0.1 us as
 the master's cascodes kicked vcasn by 55 mV with 2 pF on it and ns rose by
 0.4 mV. Copies of the testbench to 46 us at tt, saving the bias lines, gave
 a V_B move of 0.67 mV with 2 pF on vcasn, 0.49 mV with 6 pF, 0.35 mV with
