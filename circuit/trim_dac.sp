@@ -142,8 +142,20 @@ XO2 nm  mb  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=3   ad=1.74 as=1.74 pd=
 XN1 nm  nm  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8   ad=0.58 as=0.58 pd=4.58  ps=4.58
 XN2 pgo nm  vss vss sky130_fd_pr__nfet_01v8     w=2    l=8   ad=0.58 as=0.58 pd=4.58  ps=4.58
 *   long, so the mirrors hold their ratio with pgo far from their diodes
-XCC  pgo vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCC2 pgo vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-*   2.3 pF dominant pole, the mirror poles lie near 20 MHz
+
+* compensation
+XCC  pgo vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCC2 pgo vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XRZ  pgo cz  vss sky130_fd_pr__res_high_po w=1  l=31
+XCZ1 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ2 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ3 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ4 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+*   Sized for the loop alone, since a retune walks the code with the hold
+*   open and the hold's 2.4 pF is then off pg. The 6.9 pF keeps the
+*   crossover at code 63 under the replica diode's pole, which falls to
+*   0.8 MHz at ff and 85 C, where the diode carries 28 nA. The 10 kOhm
+*   puts a zero near 3.3 MHz, which adds phase where code 0, with the
+*   replica's highest gain, crosses over ahead of the mirror poles.
 
 .ends trim_dac
