@@ -151,11 +151,13 @@ XCZ1 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 XCZ2 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 XCZ3 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 XCZ4 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ5 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 *   Sized for the loop alone, since a retune walks the code with the hold
-*   open and the hold's 2.4 pF is then off pg. The 6.9 pF keeps the
+*   open and the hold's 2.4 pF is then off pg. The 8.2 pF keeps the
 *   crossover at code 63 under the replica diode's pole, which falls to
-*   0.8 MHz at ff and 85 C, where the diode carries 28 nA. The 10 kOhm
-*   puts a zero near 3.3 MHz, which adds phase where code 0, with the
-*   replica's highest gain, crosses over ahead of the mirror poles.
+*   0.8 MHz at ff and 85 C, where the diode carries 28 nA (13 nA at ff and
+*   -40 C). The 10 kOhm puts a zero near 2.6 MHz, which adds phase where
+*   code 0, with the replica's highest gain, crosses over ahead of the
+*   mirror poles.
 
 .ends trim_dac
