@@ -153,11 +153,8 @@ XCZ3 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 XCZ4 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 XCZ5 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 *   Sized for the loop alone, since a retune walks the code with the hold
-*   open and the hold's 2.4 pF is then off pg. The 8.2 pF keeps the
-*   crossover at code 63 under the replica diode's pole, which falls to
-*   0.8 MHz at ff and 85 C, where the diode carries 28 nA (13 nA at ff and
-*   -40 C). The 10 kOhm puts a zero near 2.6 MHz, which adds phase where
-*   code 0, with the replica's highest gain, crosses over ahead of the
-*   mirror poles.
+*   open and without its 2.4 pF. The 8.2 pF keeps the crossover at code 63
+*   under the replica diode's pole (0.8 MHz at 28 nA, ff and 85 C). The
+*   zero near 2.6 MHz adds phase at code 0, where the replica's gain peaks.
 
 .ends trim_dac
