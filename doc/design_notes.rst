@@ -492,6 +492,104 @@ a copy of the testbench with the hold open, gave at least 61.3 deg over
 codes 8 to 56 at the three corners, and 44.5 and 40.8 deg at codes 0 and 63
 at ff_hot.
 
+2.37 The replica loop leaned on the hold capacitor
+---------------------------------------------------
+
+``shifter_loop`` now takes the loop gain at codes 0, 32 and 63, each with
+the hold closed and with the hold driven high, and prints the case before
+each phase margin. Every case is listed in the bench's post command, so a
+case that gives no loop file fails the bench. The margins before and after
+the fix are listed in the following table, in degrees (``signoff sim`` of
+``shifter_loop``, ``dac``, ``master_slave``, ``gm_cell`` and ``pg_hold`` at
+each corner, commit 70827cf before and commit f1a201a after).
+
+=========  ======  ===============  ===============  ===============
+Corner     Hold    Code 0           Code 32          Code 63
+                   before / after   before / after   before / after
+=========  ======  ===============  ===============  ===============
+tt         closed  57.9 / 88.6      82.5 / 94.2      75.7 / 87.0
+tt         open    20.7 / 76.6      62.4 / 96.7      49.8 / 85.3
+ss_cold    closed  63.8 / 92.2      82.7 / 95.4      83.0 / 92.3
+ss_cold    open    31.0 / 85.0      66.9 / 99.1      68.0 / 93.9
+ff_hot     closed  50.9 / 84.8      82.6 / 92.6      51.9 / 67.4
+ff_hot     open    12.2 / 69.6      58.9 / 94.1      24.2 / 59.9
+=========  ======  ===============  ===============  ===============
+
+The two ends fail for different reasons. At code 0 the replica's follower
+carries under 1 uA (0.75 uA at ff_hot), so the source node of the replica is
+a high impedance and a change of pg moves rep by 3.2 times as much, against
+0.74 times at code 63. The crossover is then at its highest. The amplifier's
+output pole was set by the DAC's own 2.3 pF together with the hold's 2.4 pF
+behind the closed switch. With the hold open the crossover at code 0 rose
+from 6.3 to 9.0 MHz (ff_hot), where the two mirror poles near 12 to 14 MHz
+and the follower's source pole near 16 MHz leave 12.2 deg. At code 63 the
+replica's diode carries 28 nA at ff_hot, and its pole on rep falls to
+0.8 MHz. The hold-open crossover of 1.04 MHz lay above it.
+
+The compensation at pgo is now sized for the loop alone. The two 24 x 24 um
+MIM units stay on pgo, and five more sit behind a 10 kOhm poly resistor,
+8.2 pF in all. The crossover at code 63 falls to 0.45 MHz (ff_hot, hold
+open), under the diode's pole. The resistor and the five units put a zero
+near 2.6 MHz, which adds phase at code 0, where the crossover is 5.8 MHz. At
+code 32 the hold's capacitor now lowers the crossover by 25% instead of 45%
+(ff_hot). Swept over 20 codes from 0 to 63 at the three corners in a copy of
+the testbench, the worst margin is 59.9 deg (ff_hot, code 63, hold open). At
+the crossing of ff, 1.9 V and -40 C with low passives the diode carries
+13 nA at code 63, and the margin there is 51.9 deg with the hold open,
+against 14.4 deg before.
+
+The five 0.4 pF units behind 10 kOhm of note 2.36 had given 44.5 and
+40.8 deg at codes 0 and 63 (ff_hot, hold open). In the copy of the
+testbench, six units on pgo without the resistor gave 52.2 and 50.9 deg at
+those codes. Two units on pgo and four behind the resistor gave 55.3 deg at
+ff_hot but 46.9 deg at the cold ff crossing, so a fifth unit was added. A
+second replica shifter in parallel doubles the diode's current at code 63
+and gained about 7.5 deg there, but its follower's gate loads vbp, and the
+vcm buffer's peaking (``dac`` at tt) rose from -0.002 to 2.0 dB, so it was
+not kept.
+
+The loop is slower. With the hold closed the crossover at code 32 fell from
+1.82 to 0.85 MHz (tt). In a copy of the testbench with the loop closed, a
+code step from 32 to 48 (ff_hot, hold closed) moves pg by 178 mV and settles
+to 1% in 1.14 us against 0.48 us, and a step of one code at code 34 (tt,
+hold closed) settles to 1% in 0.98 us against 0.37 us. With the hold open
+the steps no longer ring, and the overshoot fell from 74% to 2% at the step
+from 1 to 0 and from 80% to 11% at the step from 62 to 63 (ff_hot). The
+calibration at tt (``trimmed`` with ``--samples 0``, schematic core)
+selected code 34 at 1.0302 MHz both before and after, and the integrator's
+difference at each strobe moved by at most 3.0 mV. At the balance near code
+34, where one code is about 43 mV, it moved by 0.14 mV.
+
+The whole circuit at tt (``whole`` with ``--samples 0``) selected code 36 at
+power-up and 34 in the retune before the fix, and 36 and 33 after it. The
+retune's trial of code 34 left -1.28 mV on the integrator before and
+-1.16 mV after, and the comparator's threshold lies between the two, so the
+bit was kept before and dropped after. The balance there lies within 0.03
+code of the step between 33 and 34, and the slower settling moved it by
+0.003 code. Supply current (446.6 and 446.7 uA), calibration time (21.17 us)
+and HD3 (-88.3 and -86.8 dBc) stay within their rows. The row retune_vb_move
+reads 2.55 steps before and 2.54 steps after, against at most 0.1, so it
+fails with or without this change. In that retune ns moves by 10.7 mV and
+pgf by 1.3 mV.
+
+The other figures of the five benches do not move (commit e302608 before).
+They are listed in the following table, equal before and after except where
+two values are given.
+
+==========================  =================  ==========  =================
+Figure                      tt                 ss_cold     ff_hot
+==========================  =================  ==========  =================
+dac.vb_error_pct            0.2698             0.8282      0.0692
+dac.vcm_v                   1.300              1.300       1.300
+dac.buffer_peak_db          -0.0017            -0.0032     0.7930 / 0.7929
+master_slave.gm_ratio_pct   -0.0513            -0.0747     -0.0441
+master_slave.master_cm_v    1.311              1.285       1.379
+gm_cell.gm_dev_pct          0.2034             5.8917      0.6914
+gm_cell.sat_margin_mv       178.9              141.2       227.0
+pg_hold.hold_step_steps     0.0168             0.0183      0.0137
+pg_hold.hold_droop_steps    0.00078 / 0.00082  0.00216     0.00956 / 0.00958
+==========================  =================  ==========  =================
+
 3. Cutoff budget
 ================
 
