@@ -16,10 +16,9 @@ XSP pg hold  pgf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 
 *   pg spans 0.33 to 1.15 V over the codes at the sign-off corners. The NMOS
 *   carries the track at every code, the PMOS only from about 1 V (ff, hot,
 *   high codes).
-*   The switch's 6 to 76 kOhm is part of the replica loop's compensation. It
-*   keeps the hold capacitor in the loop's load at the crossover, and its
-*   zero adds phase. At l=0.5 or l=2 the worst margin fell from 51 to 48 or
-*   41 deg (ff_hot).
+*   The switch's 6 to 76 kOhm and the hold capacitor load the replica loop
+*   while the hold is closed. The DAC's own compensation keeps the loop
+*   stable with the hold open too.
 *   Off, each gate sits at least 0.3 V beyond its channel, so the channel
 *   leaks far less than the junctions wherever pg walks.
 

@@ -12,8 +12,7 @@ Claritytune Design Notes
 Each note records a failure met while the design was brought up, with its
 cause and the fix. Notes 2.1 to 2.10 come from the first cut at the typical
 corner. Notes 2.11 onwards come from the repairs of the corners and the
-drawn core, and notes 2.35 and 2.36 from the hold of the filter's shifter
-gate. Figures are schematic figures from the run that each note names
+drawn core, and notes 2.35 onwards from the retune in service. Figures are schematic figures from the run that each note names
 (``signoff sim`` of the named bench at the named corner) unless a note says
 that they are extracted.
 
