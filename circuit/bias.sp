@@ -1,8 +1,9 @@
 * ============================================================================
 * bias.sp   constant-gm bias, start-up, vcm and vcasn
 * ============================================================================
-* I = 1 / (2 K R^2) with K = 4 devices' ratio, so every V_B made from it
-* follows 1/(K_N R). Each ibN sources 5 uA into a block's own diode.
+* I = 1 / (2 K R^2) with K = 4 devices' ratio in strong inversion. The main
+* core runs in moderate inversion, so its current rises only 1.35 times from
+* -40 to 85 C. Each ibN sources 5 uA into a block's own diode.
 
 .subckt bias vcm vcasn ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd vss
 
@@ -24,6 +25,24 @@ XS2 su n1  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 XS3 pb su  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   pulls pb down only while n1 is still low
 
+* V_B core
+* A second constant-gm core, in strong inversion, feeds the DAC alone. Its
+* current follows 1/(K_N R^2), so V_B follows 1/(K_N R) over temperature,
+* while every tail and the cascode gate stay on the main core.
+XV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8     w=1  l=8 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XV2 vp v1 vr  vss sky130_fd_pr__nfet_01v8     w=4  l=8 ad=1.16 as=1.16 pd=8.58  ps=8.58
+*   0.36 to 0.71 V overdrive on XV1 over the corners
+XVR vr vss vss sky130_fd_pr__res_high_po w=1 l=185
+*   sets V_B at tt to that of the main core's 5 uA
+XV3 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XV4 v1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+*   low threshold, XV2 needs vp above XV1's overdrive. With pfet_01v8 it
+*   fell into triode at 1.7 V.
+XW1 vu vss vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW2 vu v1  vss vss sky130_fd_pr__nfet_01v8     w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XW3 vp vu  vss vss sky130_fd_pr__nfet_01v8     w=1  l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58
+*   start-up of its own, as for the main core
+
 * common mode
 * vcm comes from its own pin and drives gates only.
 XCCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -42,7 +61,8 @@ XCC  vcasn vcasn cg  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=1 ad=2.9  as=2.9  
 XCP  vcasn pb    vdd vdd sky130_fd_pr__pfet_01v8     w=12   l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * outputs
-XO0  ib0  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO0  ib0  vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+*   DAC reference, from the V_B core
 XO1  ib1  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XO2  ib2  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XO3  ib3  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
