@@ -31,7 +31,7 @@ XS3 pb su  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * while every tail and the cascode gate stay on the main core.
 XV1 v1 v1 vss vss sky130_fd_pr__nfet_01v8     w=1  l=8 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XV2 vp v1 vr  vss sky130_fd_pr__nfet_01v8     w=4  l=8 ad=1.16 as=1.16 pd=8.58  ps=8.58
-*   0.36 to 0.71 V overdrive on XV1 over the corners
+*   XV1 at 0.34 to 0.71 V of saturation voltage over the corners
 XVR vr vss vss sky130_fd_pr__res_high_po w=1 l=185
 *   sets V_B at tt to that of the main core's 5 uA
 XV3 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
