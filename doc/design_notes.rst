@@ -12,10 +12,10 @@ Claritytune Design Notes
 Each note records a failure met while the design was brought up, with its
 cause and the fix. Notes 2.1 to 2.10 come from the first cut at the typical
 corner. Notes 2.11 onwards come from the repairs of the corners and the
-drawn core, and notes 2.35 and 2.36 from the hold of the filter's shifter
-gate. Figures are schematic figures from the run that each note names
-(``signoff sim`` of the named bench at the named corner) unless a note says
-that they are extracted.
+drawn core, notes 2.35 and 2.36 from the hold of the filter's shifter
+gate, and note 2.37 from the drift of the held code. Figures are schematic
+figures from the run that each note names (``signoff sim`` of the named
+bench at the named corner) unless a note says that they are extracted.
 
 2. Failures and fixes
 =====================
@@ -491,6 +491,41 @@ resistor in series with five 0.4 pF units at the amplifier output, added in
 a copy of the testbench with the hold open, gave at least 61.3 deg over
 codes 8 to 56 at the three corners, and 44.5 and 40.8 deg at codes 0 and 63
 at ff_hot.
+
+2.37 The held code let the cutoff drift 0.31 %/C
+------------------------------------------------
+
+With the code held from calibration, the cutoff at tt moved from 1.0302 MHz
+(code 34) to 1.234 MHz at -40 C and 0.907 MHz at 85 C, 0.295 %/C, and the
+drift was 0.203 and 0.310 %/C at ss_cold and ff_hot against at most
+0.25 %/C (row held_drift, ``trimmed``, extracted core). B V_B follows K_N of the offset
+pair, but the bias core ran in moderate inversion, so V_B at a fixed code
+rose only 1.52 times from -40 to 85 C against about 2.06 times for 1/K_N.
+
+Three changes to the bias were tried, and the Claritytune Held-Code Drift
+Attempts records each with its runs. A main core in strong inversion (1/8
+and 4/8) cut the drift at tt to 0.167 %/C, but M2 fell into triode at
+1.7 V and the held supply shift rose from 1.7% to 6.1%. The same core with
+a low-threshold mirror on pb gave 0.137, 0.085 and 0.170 %/C at tt,
+ss_cold and ff_hot, but its tails are 12% smaller at ss_cold, where the
+search then selected code 46 and the extracted core's Gm deviation reached
+10.62% (row gm_deviation). Both were reverted.
+
+The main core is now unchanged, and a second constant-gm core in strong
+inversion (1/8 and 4/8 with a low-threshold mirror and a start-up of its
+own) drives the DAC's reference alone. V_B at a fixed code now rises 1.90
+times from -40 to 85 C, while every tail keeps its old point. The held
+drift is 0.167, 0.098 and 0.197 %/C at tt, ss_cold and ff_hot, with codes
+34, 44 and 24, cutoffs of 1.0285, 1.0100 and 1.0238 MHz, Gm deviations of
+0.45%, 7.32% and 1.31% and an output noise at tt of 176.5 and 180.7 uVrms
+at 27 C and 85 C (``trimmed``, extracted core). V_B at code 32 is 0.2317, 0.1344 and
+0.3672 V (``dac``), so the code at ss_cold rises from 40 to 44 for about
+the same V_B, and the Gm deviation there falls from 7.57% to 7.32%. The
+held supply shift at ff_hot rose from 5.10% to 7.03%, because the second
+core's mirror sits 68 mV above its saturation voltage at 1.7 V and 85 C on
+ff, and the second core adds 10.0 uA of supply current at tt.
+The stretch of 0.1 %/C is met at ss_cold only, because A, about half of
+Gm, keeps the slope that the main core gives the tails.
 
 3. Cutoff budget
 ================
