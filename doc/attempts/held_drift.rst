@@ -137,6 +137,10 @@ Shifter loop phase margin (deg)                   82.5         82.5         82.7
 The CMFB loop margin (91.1 to 98.5 deg), gm_ratio (-0.04% to -0.08%),
 master_common_mode (1.285 to 1.384 V), vcm_level (1.300 V) and
 dac_vb_error (0.05% to 0.96%) stay within their rows at the three corners.
+The DAC step at ss_cold is 11% smaller than before, so the hold of the
+filter's shifter gate was run too (``pg_hold``). The hold step is 0.0169,
+0.0213 and 0.0123 DAC steps and the droop 0.0008, 0.0025 and 0.0086 steps
+at tt, ss_cold and ff_hot (rows hold_step and hold_droop).
 
 4. Outcome
 ==========
