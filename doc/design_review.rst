@@ -374,7 +374,10 @@ fourth-order version) and are not yet covered.
      - A retune in service, the held-code drift measured and stated, and
        bias changes tried against it.
      - Row held_drift (``trimmed``, the held code at the other temperature
-       end, at the three corners) and its stretch row. DRIFTSTATUS
+       end, at the three corners) and its stretch row. A second bias core
+       in strong inversion now feeds the DAC (Claritytune Design Notes,
+       note 2.40), and the three attempts are in the Claritytune Held-Code
+       Drift Attempts.
    * - 20
      - The trimmed cutoff sits high by design, the code range is thin at
        the crossings, the DAC's half unit is a w=0.5 device, and mismatch
@@ -395,8 +398,13 @@ fourth-order version) and are not yet covered.
        refn, the clock had no accuracy budget and the power-up order was
        not stated.
      - risks cutoff in the user's system
-     - REFFIX vcm has its own pin. The datasheet states the clock accuracy
-       (0.5%) and the power-up order, which ``whole`` runs.
+     - The reference pins are stated with their source (at most 1 kOhm
+       with at least 1 nF, or at most 30 Ohm with at least 10 pF), and
+       every testbench uses 1 kOhm with 1 nF. A sampled master input that
+       would have allowed 10 pF with 1 kOhm was simulated and not adopted
+       (Claritytune Design Notes, note 2.38). vcm has its own pin. The
+       datasheet states the clock accuracy (0.5%) and the power-up order,
+       which ``whole`` runs.
      - Row integrator_packet_error at the stated source, and rows cutoff
        and function with every testbench at that source.
    * - 23

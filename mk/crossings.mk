@@ -4,7 +4,7 @@
 
 CROSSINGS        := x_ss_cold x_ss_hot x_ff_hot_low_supply x_ff_cold \
                     x_ss_low_passives x_ff_high_passives
-CROSSING_BENCHES := gm_cell dac master_slave cmfb_loop shifter_loop \
+CROSSING_BENCHES := gm_cell dac master_slave cmfb_loop shifter_loop pg_hold \
                     integrator_loop integrator_cal startup trimmed
 
 .PHONY: crossings
