@@ -242,23 +242,28 @@ takes 3442 um2 of core area with 191 cells (tap cells included, fillers not), in
 
 ## 12. Not run and open
 
-Every row of section 7 is met at the sign-off corners and over the ten
-mismatch samples, except the stretch row on noise (180.6 uVrms against
-150 uVrms), which gates nothing. No row stands open in the pending list.
-The following were not run or are estimates.
+Every row of section 9 is met at the sign-off corners and over the ten
+mismatch samples, except the stretch rows on noise and on the held-code
+drift, which gate nothing. The following were not run or are estimates.
 
+- The crossings of the specification's ranges (the Claritytune Crossings
+  Record) were last run in full before the retune, the hold switch, the
+  DAC's own compensation and the second bias core were added. The in-service
+  budget of section 8 takes its calibration term from that record.
+- With the code held, the cutoff at ff_hot moves by about 7% from 1.9 V to
+  1.7 V, because a mirror device of the DAC's bias core sits 68 mV above its
+  saturation voltage there (the Claritytune Design Notes, note 2.40). No
+  row bounds the held-code supply shift.
 - Mismatch is run at tt only, on ten fixed-seed samples of the trimmed
   filter. The model's spread over 1,000 draws (the Claritytune Model,
   section 4) uses matching coefficients of the PDK, not simulation.
-- The crossings of the specification's ranges (the Claritytune Crossings
-  Record) were last run in full before the DAC's bits were drawn as repeated
-  units and before the MOS share of Cs was redrawn. The integrator testbench
-  was run again at two crossings after the latter.
+- The retune runs on transistors in `whole` at the three sign-off corners
+  only. A retune with the reference source at 30 Ohm and 10 pF was not run;
+  that source form rests on `integrator_cal` at tt (packet error 0.41%).
 - The output noise is a `.noise` estimate with the clock stopped, and the
   comparator's random offset and noise in the model are estimates from the
   PDK's matching coefficient and kT/C.
-- Only the transconductor core is drawn. The capacitors, the DAC, the bias
-  and the calibration blocks are simulated from their schematics with
-  estimated wire loads.
-- `signoff run --release` of both configurations in the clean clone of
-  commit c3ea9ac ended `SIGNOFF PASS` (the README gives the last lines).
+- Only the transconductor core is drawn. The capacitors, the DAC, the bias,
+  the hold switch and the calibration blocks are simulated from their
+  schematics with estimated wire loads.
+- The model does not model the retune or the held-code drift.
