@@ -51,10 +51,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* The search selected 26 at ff_hot, 33 at tt and 39 at ss_cold, and 32 to
-* 36 in the mismatch samples at tt (trimmed bench on the extracted core),
-* and the sweep spans that range.
-foreach trim 26 33 39
+* The search selected 24 at ff_hot, 33 at tt and 44 at ss_cold (trimmed
+* bench on the extracted core, after the DAC gained its own bias core), and
+* the sweep spans that range.
+foreach trim 24 33 44
   alterparam code=$trim
   reset
 
