@@ -155,7 +155,7 @@ the following table.
 | dac | deck: V_B of the loaded filter DAC at code 32 against its I R, and the peaking of its vcm buffer | vb_error_pct, vcm_v, buffer_peak_db |
 | master_slave | deck: master Gm at the reference common mode against a filter cell at vcm, and a master's output common mode under its own CMFB | gm_ratio_pct, master_cm_v |
 | integrator_cal | deck: one bit of the integrator, Cs packet and a 5 mV OTA offset planted in a copy | packet_error_pct, offset_shift_pct |
-| core_gm | deck, core configuration: every extracted core transconductor at codes 26, 33 and 39 | gm_dev_pct |
+| core_gm | deck, core configuration: every extracted core transconductor at codes 24, 33 and 44 | gm_dev_pct |
 | model | command: block testbenches at the corner, the model, and the trimmed filter's HD3 unclocked on transistors at the model's code | hd3_dbc, hd3_error_db, code, f3db_mhz, gm_dev_pct, noise_uvrms, hd3_halving_db |
 | logic | command, no corners: Verilator search bench around the model's nominal loop, and Icarus reset test | failures, unknown_outputs |
 | flow | command, no corners: OpenROAD on sky130_fd_sc_hd, slow and fast with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations, area_um2, cells |
