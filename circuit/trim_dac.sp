@@ -159,9 +159,16 @@ XCZ2 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 XCZ3 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 XCZ4 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 XCZ5 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ6 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ7 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ8 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ9 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ10 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
+XCZ11 cz  vdd sky130_fd_pr__cap_mim_m3_1   w=24 l=24
 *   Sized for the loop alone, since a retune walks the code with the hold
-*   open and without its 2.4 pF. The 8.2 pF keeps the crossover at code 63
-*   under the replica diode's pole (0.8 MHz at 28 nA, ff and 85 C). The
-*   zero near 2.6 MHz adds phase at code 0, where the replica's gain peaks.
+*   open and without its 2.4 pF. The 15 pF keeps the crossover at code 63
+*   under the replica diode's pole, which falls to about 0.2 MHz at ff and
+*   85 C now that the DAC's own bias core sets V_B there to 0.72 V. The
+*   zero near 1 MHz adds phase at code 0, where the replica's gain peaks.
 
 .ends trim_dac

@@ -155,7 +155,27 @@ a few milliseconds moves the cutoff by less than one code.
 The cutoff error just after a search is the calibration term. While the
 code is held, the cutoff drifts with the die temperature, and it follows
 the clock frequency one for one. The in-service error is the sum of these
-three terms, listed in the following table. BUDGETTABLE
+three terms, listed in the following table.
+
+| Term | Sign-off corners | Crossings | Source |
+|---|---|---|---|
+| Calibration, worst trimmed cutoff | +2.4% (1.0238 MHz, ff_hot) | +4.8% (1.048 MHz, ff, 1.9 V, -40 C) | `trimmed`, extracted core; the Claritytune Crossings Record |
+| Clock accuracy | 0.5% | 0.5% | stated in section 4 |
+| Held-code drift | 0.23 %/C | not run | `trimmed`, extracted core |
+| Temperature step left for 5% | 9 C | none | |
+
+The drift is the largest |f_held - f_cal| / f_cal per degree over the step
+to the other end of the temperature range, with the code held. Over the
+three sign-off corners and the 27 C and 85 C runs at each, it is largest at
+ff, 1.9 V, for a search at 27 C held to -40 C (0.23 %/C), and smallest at
+ss_cold (0.10 %/C). A retune is therefore due after a temperature change of
+9 C, and sooner near the crossing of ff, 1.9 V and -40 C, where the
+calibration term alone was 4.8% in the last crossings run, which predates
+the retune work. There the budget is spent before any temperature step: a
+clock 0.5% fast puts the cutoff 5.3% high just after a retune. The figures
+at the sign-off corners come from `signoff sim` of `trimmed` at tt,
+ss_cold and ff_hot on the working tree of commit 022edb2, whose code is
+that of the clean-clone run in section 9.
 
 ## 9. Characteristics
 
