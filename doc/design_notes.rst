@@ -676,6 +676,16 @@ pg_hold.hold_step_steps     0.0168             0.0183      0.0137
 pg_hold.hold_droop_steps    0.00078 / 0.00082  0.00216     0.00956 / 0.00958
 ==========================  =================  ==========  =================
 
+After the DAC gained its own bias core (note 2.40), V_B at code 63 at
+ff_hot rose to about 0.72 V and the replica diode's pole fell to about
+0.2 MHz. The clean-clone CI run of commit 022edb2 then gave 46.1 and
+39.4 deg at code 63 at ff_hot with the hold closed and open, against the
+row's 45 deg. Eleven units behind the resistor, 15 pF in all, give 58.5 and
+55.6 deg there, and the six cases stay above 55 deg at tt, ss_cold and
+ff_hot and at the crossings of ff with -40 C, with high passives and with
+1.7 V at 85 C (``signoff sim`` of ``shifter_loop`` on a copy with the
+change, and of ``bench/crossings.toml`` for the crossings).
+
 2.40 The held code let the cutoff drift 0.31 %/C
 ------------------------------------------------
 
