@@ -19,8 +19,13 @@ from measure.figures import (  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 CODE_BITS = 6
-CALIBRATION_END = 25e-6
-RESET_RELEASE = 2e-6
+# The datasheet's power-up order: supply ramp, reference pins and vcm, clock,
+# then reset release once the pins have settled (7 RC of their source).
+SUPPLY_RAMP = 2e-6
+REFERENCE_UP = 2.2e-6
+CLOCK_START = 2.5e-6
+RESET_RELEASE = 9.5e-6
+CALIBRATION_END = 32.5e-6
 
 # ends of the operating range, for the held-code runs
 TEMPERATURE_ENDS = (-40.0, 85.0)
@@ -31,8 +36,8 @@ SUPPLY_LINE = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$",
                          re.MULTILINE | re.IGNORECASE)
 
 # Reference pins at the weak end of their stated source, 1 kOhm with 1 nF
-REFERENCE_PINS = """vrefp refps 0 1.35
-vrefn refns 0 1.25
+REFERENCE_PINS = f"""vrefp refps 0 pwl(0 0 {SUPPLY_RAMP} 0 {REFERENCE_UP} 1.35)
+vrefn refns 0 pwl(0 0 {SUPPLY_RAMP} 0 {REFERENCE_UP} 1.25)
 rrefp refps refp 1k
 rrefn refns refn 1k
 crefp refp 0 1n
@@ -70,15 +75,15 @@ def calibration_deck():
 .model cal_search_cosim d_cosim simulation="{ROOT}/build/cosim/cal_search.so"
 
 * supply, clock, reset, reference and common mode through source impedances
-vsup sup 0 pwl(0 0 {RESET_RELEASE} {{vdd}})
+vsup sup 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})
 rsup sup vdd 1
 csup vdd 0 1n
-vclk clks 0 pulse(0 {{vdd}} 1u 1n 1n 124n 250n)
+vclk clks 0 pulse(0 {{vdd}} {CLOCK_START} 1n 1n 124n 250n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {{vdd}})
 rrst rsts rst_n 100
 {REFERENCE_PINS}
-vvcm vcms 0 1.3
+vvcm vcms 0 pwl(0 0 {SUPPLY_RAMP} 0 {REFERENCE_UP} 1.3)
 rvcm vcms vcm 1k
 
 * calibration path of the top level alone, with the filter's DAC on pg and

@@ -686,6 +686,18 @@ ff_hot and at the crossings of ff with -40 C, with high passives and with
 1.7 V at 85 C (``signoff sim`` of ``shifter_loop`` on a copy with the
 change, and of ``bench/crossings.toml`` for the crossings).
 
+The larger compensation slows the loop's first settling after power-up.
+In the clean-clone CI run of commit 986d346, ``trimmed`` at ss_cold, whose
+calibration deck then released reset at the end of the supply ramp,
+selected code 31 (0.851 MHz). Code 31 after a first trial of 32 is the mark
+of a wrong first bit: the DAC's output had not yet slewed its 15 pF to the
+level of code 32 when the first bit was decided, 16 cycles after release.
+The power-up order of the datasheet already waits 7 us after the reference
+pins rise, for the pins' own source, and ``whole`` runs it. The calibration
+deck of ``trimmed`` now runs the same order, and the datasheet states that
+the wait also covers the DAC's settling. A retune starts from the running
+loop and needs no wait.
+
 2.40 The held code let the cutoff drift 0.31 %/C
 ------------------------------------------------
 

@@ -99,8 +99,11 @@ following table.
 ## 6. Power-up sequence
 
 The supply comes first, then the reference pins and vcm, then the clock,
-and rst_n is released last, once the reference pins have settled within
-0.1% (7 RC of their source, 7 us with 1 kOhm and 1 nF). The whole-circuit
+and rst_n is released last, at least 7 us after the reference pins rise.
+The wait lets the pins settle within 0.1% (7 RC of their source with
+1 kOhm and 1 nF) and the DAC's replica loop slew its compensation to the
+first trial code. A release at the end of the supply ramp selected code 31
+instead of 44 at ss_cold. The whole-circuit
 testbench runs this order: the supply ramps from 0 to vdd in 2 us, the
 reference pins and vcm rise from 0 to their levels between 2.0 and 2.2 us,
 the clock starts at 2.5 us and rst_n is released at 9.5 us. Hold rst_n low
