@@ -768,8 +768,8 @@ trimmed cutoffs ask for. The further 1% at ff_hot is the MIM share term:
 at the low MIM corner the MOS share, now 29% of Cs, weighs more in Cs than
 the non-MIM share weighs in C1 and C2. The systematic terms that the
 benches print sum to under 0.2%, the worst trimmed error at the sign-off
-corners is 2.3% (ff_hot), and over the ten mismatch samples it is 2.9%
-(1.029 MHz). The MOS share was not trimmed back to the cutoff, since that
+corners is 2.3% (ff_hot), and over the ten mismatch samples it was 2.9%
+(1.029 MHz) in that run. The MOS share was not trimmed back to the cutoff, since that
 would centre the cutoff by a capacitor rather than by its cause.
 
 4. Open items

@@ -75,23 +75,27 @@ fix that the architecture took and the test or run that covers each.
      - The noise budget left out flicker noise.
      - breaks noise
      - Large gate areas in the quad, shifters and loads.
-     - The noise row runs from ``trimmed``: 190.6 uVrms at 27 C and
-       180.4 uVrms at 85 C after the changes in the design notes.
+     - The noise row runs from ``trimmed``: 181.0 uVrms at 27 C and
+       180.7 uVrms at 85 C in the clean-clone run of commit 0cbd7cf
+       (extracted core).
    * - 6
      - The search started at reset release while the bias was still
        settling.
      - risks cutoff
      - The search waits 16 cycles, done rises at cycle 88, and the bias
        must start within 3 us.
-     - ``whole`` releases reset at the end of the supply ramp and measures
-       22.0 us to done. The bias_startup row (0.93 us at ss_cold).
+     - ``whole`` runs the datasheet's power-up order, releases reset 7.5 us
+       after the supply ramp and measures 21.1 us to done with the clock
+       5% fast. The bias_startup row (at most 0.90 us over the corners in
+       the clean-clone run of commit 0cbd7cf).
    * - 7
      - After done the master kept integrating and railed.
      - minor
      - done holds Ch in reset and powers down the master, the integrator
        and the comparator.
-     - ``whole`` reads the held code at 49 us and the supply current after
-       done (265 uA against 408 uA during calibration).
+     - ``whole`` reads the code after each search and the supply current
+       after the retune's done (316 uA against 456 uA during calibration at
+       tt, clean-clone run of commit 0cbd7cf).
    * - 8
      - The model's HD3 is judged near the numerical floor of ngspice.
      - risks model_agreement
@@ -289,9 +293,11 @@ they were reviewed like the architecture.
 
 ``make offset-run`` copies the project, places a 6 mV source in series with
 one input device of the StrongARM (the 3-sigma budget) and runs ``trimmed``
-at tt. The search still selected code 44 and the cutoff stayed at
-0.993 MHz, the same code and cutoff as without the offset (``make
-offset-run`` on the working tree of commit 7020b23).
+at tt. The search still selected code 33 and the cutoff stayed at
+1.0100 MHz, the same code and cutoff as without the offset (``make
+offset-run`` on commit 022edb2, against ``signoff sim`` of ``trimmed`` at tt
+on the same circuits). The first run of the same target, on the working
+tree of commit 7020b23, had given code 44 and 0.993 MHz in both cases.
 
 7. Planted cell fault
 =====================
@@ -459,7 +465,10 @@ fourth-order version) and are not yet covered.
      - costs time
      - The retune runs inside ``whole``, one transient a corner. The
        later long records are make targets.
-     - The CI time of each landing, recorded in the README. CITIME
+     - The CI time of each landing, recorded in the README: the
+       clean-clone run of commit 0cbd7cf took 23 min 40 s on 8 cores, and
+       ``whole`` took 876, 943 and 848 s of transient analysis at tt,
+       ss_cold and ff_hot.
    * - 31
      - The scale for the noise stretch leaves the noise over 150 uVrms
        and the current near 650 uA.

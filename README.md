@@ -49,24 +49,31 @@ change.
 
 Every row of the specification and of the project is met at the sign-off
 corners and over the mismatch samples, and the pending list is empty. The
-Claritytune Datasheet (doc/datasheet.md) lists each row with its least,
-typical and greatest figure, its source and its run, and the Claritytune
-Model (doc/model.rst) compares the model with the transistors. The main
-figures of the clean-clone `bash .ci/run` of commit d0c8ff1, whose two
-`signoff run`s ended `SIGNOFF PASS`, are listed in the following table.
+stretch rows on noise and on the held-code drift are missed and gate
+nothing. The Claritytune Datasheet (doc/datasheet.md) lists each row with
+its least, typical and greatest figure, its source and its run, and the
+Claritytune Model (doc/model.rst) compares the model with the transistors.
+The main figures of the clean-clone `bash .ci/run` of commit 0cbd7cf, whose
+two `signoff run`s ended `SIGNOFF PASS`, are listed in the following table.
+The filter's four transconductors ran from the extracted core and every
+other block from its schematic.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| cutoff after trim | 0.95 to 1.05 MHz | 1.0115 (code 33) | 1.0087 (code 39) | 1.0232 (code 26) | extracted core |
-| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 1.0064 to 1.0397 (codes 31 to 35) | | | extracted core |
-| Gm deviation over +/-150 mV at the selected code | at most 10% | 0.32% | 7.37% | 1.32% | extracted core |
-| HD3, 100 kHz at 200 mVpp | at most -40 dBc | -86.8 dBc | -61.2 dBc | -74.8 dBc | extracted core with the Verilator model |
-| output noise, 1 kHz to 1 MHz | at most 200 uVrms | 180.6 (27 C), 182.9 (85 C) | | | extracted core, .noise estimate |
-| supply current | at most 650 uA | 446.5 uA | | | extracted core |
-| calibration time | at most 25 us | 22.0 us | 22.0 us | 22.0 us | extracted core with the Verilator model |
-| model HD3 against transistors | within 3 dB | 0.71 dB (-89.05 against -88.34 dBc, code 34) | | | model and extracted core |
-| model HD3, stretch | at most -45 dBc | -89.05 dBc | | | model |
-| output noise, stretch | at most 150 uVrms | 180.6 uVrms | | | missed, gates nothing |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cutoff after trim | 0.95 to 1.05 MHz | 1.0100 (code 33) | 1.0101 (code 44) | 1.0238 (code 24) |
+| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9861 to 1.0359 (codes 30 to 35) | | |
+| Gm deviation over +/-150 mV, G1 of the extracted core at the selected code | at most 10% | 0.30% | 7.32% | 1.31% |
+| HD3, 100 kHz at 200 mVpp, after the retune | at most -40 dBc | -86.7 dBc | -61.1 dBc | -74.9 dBc |
+| output noise, 1 kHz to 1 MHz, .noise estimate | at most 200 uVrms | 181.0 (27 C), 180.7 (85 C) | | |
+| supply current | at most 650 uA | 456.5 uA | | |
+| calibration time, clock 5% fast | at most 25 us | 21.1 us | 21.1 us | 21.1 us |
+| filter's V_B move during a retune | at most 0.1 DAC step | 0.040 | 0.097 | 0.054 |
+| code B (clock 5% fast) less code C (retune at 4 MHz) | 1 to 6 codes | 3 | 4 | 2 |
+| held-code drift of the cutoff | at most 0.25 %/C | 0.171 | 0.098 | 0.197 |
+| hold switch opening step, droop in 1 ms | at most 0.1, 0.5 DAC step | 0.017, 0.001 | 0.021, 0.003 | 0.012, 0.009 |
+| model HD3 against transistors | within 3 dB | 0.38 dB (-88.64 against -88.26 dBc, code 34) | | |
+| output noise, stretch | at most 150 uVrms | 181.0 uVrms, missed | | |
+| held-code drift, stretch | at most 0.1 %/C | 0.171, missed | 0.098 | 0.197, missed |
 
 The drawn core passes Magic DRC, KLayout DRC and netgen LVS, and the
 planted layout fault is caught by LVS. The crossings of the specification's
@@ -174,13 +181,16 @@ codes) and held_drift (at most 0.25 %/C, stretch 0.1 %/C). The planted faults ar
 with the clock stopped, because ngspice has no periodic noise analysis.
 
 One calibration transient at tt took 169 s of transient analysis (27,276
-time points) in `trimmed` and the whole bench at tt 309 s, against 9 to 16
-minutes for one calibration of the first cut. The clean-clone `bash
-.ci/run` of commit f1e1f34, which runs the two configurations at once,
-took 18 min 3 s of wall time and 129 minutes of user CPU time on 8 cores.
-The rows of the filter's `signoff run` took 998 s and those of the core's
-822 s, side by side. Run one after the other (commit d0c8ff1) the same check
-took 24 min 38 s.
+time points) in `trimmed`, against 9 to 16 minutes for one calibration of
+the first cut. The clean-clone `bash .ci/run` of commit 0cbd7cf, which runs
+the two configurations at once, took 23 min 40 s of wall time and 139
+minutes of user CPU time on 8 cores. The rows of the filter's `signoff run`
+took 1348 s and those of the core's 504 s, side by side. The whole bench,
+which now calibrates twice (power-up and retune) and runs to 90 us, took
+876, 943 and 848 s of transient analysis at tt, ss_cold and ff_hot, against
+309 s at tt for the single calibration and 50 us before, so it adds about
+24 CPU-minutes over the three corners. The clean-clone run of commit
+f1e1f34, before the retune, took 18 min 3 s and 129 CPU-minutes.
 
 ## 4. Repository
 

@@ -146,12 +146,36 @@ is a case of the self-checking search testbench (`logic`).
 What the filter sees during a retune is listed in the following table, from
 the whole-circuit testbench, which calibrates with the clock 5% fast from
 power-up (code B), returns the clock to 4 MHz and requests a retune
-(code C) with a 100 kHz tone of 200 mVpp running throughout. RETUNETABLE
+(code C) with a 100 kHz tone of 200 mVpp running throughout. The
+figures come from the clean-clone `bash .ci/run` of commit 0cbd7cf (extracted
+core, every other block schematic). The V_B move is the largest move of
+G1's V_B from the request to the new done, in DAC steps read from the move
+from B to C. A glitch is the output's change against the same point one
+tone period earlier, in the 6 us after hold rises and in the 3 us after
+the new done.
 
-The hold switch keeps pgf within HOLDFIG (`pg_hold` at the three corners,
-schematic). A clock that stops during a retune leaves the filter on the held
-pgf, which droops by at most DROOPFIG of a DAC step in 1 ms, so a stop of
-a few milliseconds moves the cutoff by less than one code.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code B, clock 5% fast | 36 | 48 | 26 |
+| code C, after the retune | 33 | 44 | 24 |
+| code of `trimmed` at 4 MHz | 33 | 44 | 24 |
+| request to done (us) | 23.0 | 23.0 | 23.0 |
+| V_B move before done (DAC steps) | 0.040 | 0.097 | 0.054 |
+| one DAC step in V_B (mV) | 7.03 | 4.09 | 11.04 |
+| glitch after hold rises (mV) | 0.20 | 0.20 | 0.27 |
+| glitch after the new done (mV) | 0.67 | 0.64 | 0.54 |
+| gain at 100 kHz before the retune (dB) | -0.158 | -0.136 | -0.169 |
+| gain at 100 kHz after the retune (dB) | -0.167 | -0.143 | -0.185 |
+
+Code C equals the code that the trimmed testbench selects at the same
+corner with a 4 MHz clock, so the retune recovers the calibration that a
+power-up search at the nominal clock would give.
+
+Opening the hold switch steps pgf by at most 0.021 DAC step, and the held
+pgf droops by at most 0.009 DAC step in 1 ms with the DAC at either end of
+its range (`pg_hold` at the three corners, schematic, same run). A clock
+that stops during a retune therefore leaves the filter on its old code for
+far longer than any stop that a system would allow.
 
 ## 8. Cutoff in service
 
@@ -176,9 +200,12 @@ ss_cold (0.10 %/C). A retune is therefore due after a temperature change of
 calibration term alone was 4.8% in the last crossings run, which predates
 the retune work. There the budget is spent before any temperature step: a
 clock 0.5% fast puts the cutoff 5.3% high just after a retune. The figures
-at the sign-off corners come from `signoff sim` of `trimmed` at tt,
-ss_cold and ff_hot on the working tree of commit 022edb2, whose code is
-that of the clean-clone run in section 9.
+at the sign-off corners come from the clean-clone run of commit 0cbd7cf,
+except the drift of 0.23 %/C at ff for a search at 27 C, which comes from
+`signoff sim signoff/claritytune.toml trimmed --corner ff_hot` on the
+circuits of commit 022edb2 (its extra run at 27 C). In the clean-clone run
+the drift is 0.171, 0.098 and 0.197 %/C at tt, ss_cold and ff_hot and
+0.136 %/C at tt and 85 C.
 
 ## 9. Characteristics
 
@@ -192,44 +219,50 @@ the four filter transconductors and their CMFB blocks ran from the netlist
 extracted from the layout (capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads, and "model" means
 the model of the Claritytune Model. The figures come from the clean-clone
-`bash .ci/run` of commit d0c8ff1, whose two `signoff run`s ended
+`bash .ci/run` of commit 0cbd7cf, whose two `signoff run`s ended
 `SIGNOFF PASS`. The status column is signoff's own, which prints a run that
 mixes extracted and schematic netlists as met on the schematic.
 
 <!-- rows: written by doc/datasheet_table.py, do not edit by hand -->
 | Row | Condition | Limit | Min | Typical | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| cutoff | -3 dB cutoff after calibration, extracted transconductors | 0.95 to 1.05 | 1.009 | 1.012 | 1.023 | MHz | extracted core | met on the schematic |
-| cutoff_mismatch | -3 dB cutoff after calibration, fixed-seed mismatch of master and slaves | 0.95 to 1.05 | 1.006 |  | 1.04 | MHz | extracted core | met on the schematic |
-| gm_deviation | transconductor Gm deviation over a +/-150 mV differential DC sweep, extracted | at most 10 | 0.3242 | 0.3242 | 7.374 | % | extracted core | met on the schematic |
-| hd3 | HD3 of a 100 kHz tone at 200 mVpp differential, transistors and logic | at most -40 | -86.79 | -86.79 | -61.18 | dBc | extracted core | met on the schematic |
-| noise | output noise 1 kHz to 1 MHz, .noise with the clock stopped | at most 200 | 180.6 | 180.6 | 182.8 | uVrms | extracted core | met on the schematic |
-| noise_stretch | output noise 1 kHz to 1 MHz, stretch goal | at most 150 | 180.6 | 180.6 | 182.8 | uVrms | extracted core | missed on the schematic (stretch) |
-| supply_current | mean supply current, the larger of the calibration and filtering windows | at most 650 | 446.5 | 446.5 | 446.5 | uA | extracted core | met on the schematic |
-| calibration_time | reset release to calibration done | at most 25 | 22 | 22 | 22 | us | extracted core | met on the schematic |
-| function_typical | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.1672 | -0.1672 | -0.1672 | dB | extracted core | met on the schematic |
-| function | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.1851 | -0.1672 | -0.143 | dB | extracted core | met on the schematic |
-| cmfb_phase_margin | common-mode feedback loop phase margin, loaded by the filter | at least 45 | 91.15 | 91.67 | 98.01 | deg | schematic | met on the schematic |
-| shifter_phase_margin | level-shifter replica loop phase margin | at least 45 | 61.94 | 65.03 | 68.95 | deg | schematic | met on the schematic |
+| cutoff | -3 dB cutoff after calibration, extracted transconductors | 0.95 to 1.05 | 1.01 | 1.01 | 1.024 | MHz | extracted core | met on the schematic |
+| cutoff_mismatch | -3 dB cutoff after calibration, fixed-seed mismatch of master and slaves | 0.95 to 1.05 | 0.986 |  | 1.036 | MHz | extracted core | met on the schematic |
+| gm_deviation | transconductor Gm deviation over a +/-150 mV differential DC sweep, extracted | at most 10 | 0.301 | 0.301 | 7.315 | % | extracted core | met on the schematic |
+| hd3 | HD3 of a 100 kHz tone at 200 mVpp differential, transistors and logic | at most -40 | -86.69 | -86.69 | -61.14 | dBc | extracted core | met on the schematic |
+| noise | output noise 1 kHz to 1 MHz, .noise with the clock stopped | at most 200 | 180.7 | 181 | 181 | uVrms | extracted core | met on the schematic |
+| noise_stretch | output noise 1 kHz to 1 MHz, stretch goal | at most 150 | 180.7 | 181 | 181 | uVrms | extracted core | missed on the schematic (stretch) |
+| supply_current | mean supply current, the larger of the calibration and filtering windows | at most 650 | 456.5 | 456.5 | 456.5 | uA | extracted core | met on the schematic |
+| calibration_time | reset release to calibration done | at most 25 | 21.1 | 21.1 | 21.1 | us | extracted core | met on the schematic |
+| function_typical | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.1675 | -0.1675 | -0.1675 | dB | extracted core | met on the schematic |
+| function | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.185 | -0.1675 | -0.1428 | dB | extracted core | met on the schematic |
+| cmfb_phase_margin | common-mode feedback loop phase margin, loaded by the filter | at least 45 | 91.12 | 91.66 | 98.45 | deg | schematic | met on the schematic |
+| shifter_phase_margin | level-shifter replica loop phase margin | at least 45 | 55.57 | 83.72 | 111.8 | deg | schematic | met on the schematic |
 | integrator_phase_margin | calibration integrator loop phase margin, with Ch and Cs attached | at least 45 | 59.16 | 66.21 | 69.58 | deg | schematic | met on the schematic |
-| bias_startup | bias within 2% of its final value after the supply ramp ends | at most 3 | 0 | 0.9522 | 0.9594 | us | schematic | met on the schematic |
-| model_agreement | model HD3 against the transistors' HD3, magnitude of the difference | at most 3 | 0.7076 | 0.7076 | 0.7076 | dB | model and extracted core | met on the schematic |
-| model_hd3_stretch | model HD3, stretch goal | at most -45 | -89.05 | -89.05 | -89.05 | dBc | model | met on the schematic (stretch) |
+| bias_startup | bias within 2% of its final value after the supply ramp ends | at most 3 | 0 | 0.8955 | 0.8955 | us | schematic | met on the schematic |
+| model_agreement | model HD3 against the transistors' HD3, magnitude of the difference | at most 3 | 0.3788 | 0.3788 | 0.3788 | dB | model and extracted core | met on the schematic |
+| model_hd3_stretch | model HD3, stretch goal | at most -45 | -88.64 | -88.64 | -88.64 | dBc | model | met on the schematic (stretch) |
 | logic_bench | self-checking search bench around the model, failed checks | at most 0 | 0 | 0 | 0 |  | RTL | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL | met |
-| flow_setup_slack | worst setup slack of the routed search logic, slow and fast corners | at least 0 | 194.4 | 194.4 | 194.4 | ns | routed block | met |
-| flow_hold_slack | worst hold slack of the routed search logic, slow and fast corners | at least 0 | 0.208 | 0.208 | 0.208 | ns | routed block | met |
+| flow_setup_slack | worst setup slack of the routed search logic, slow and fast corners | at least 0 | 194.9 | 194.9 | 194.9 | ns | routed block | met |
+| flow_hold_slack | worst hold slack of the routed search logic, slow and fast corners | at least 0 | 0.205 | 0.205 | 0.205 | ns | routed block | met |
 | flow_route_violations | detailed-route and antenna violations of the routed search logic | at most 0 | 0 | 0 | 0 |  | routed block | met |
-| model_hd3_floor | drop of the transistors' HD3 from 100 to 50 mVpp, unclocked trimmed filter | at least 9 | 11.02 | 11.02 | 11.02 | dB | extracted core | met on the schematic |
-| cell_gm_deviation | unit cell Gm deviation over +/-150 mV at code 32, the specification's Gm deviation limit | at most 10 | 0.2034 | 0.2034 | 5.892 | % | schematic | met on the schematic |
-| integrator_offset_shift | decision threshold moved by a 5 mV OTA offset, against 5% without chopping | at most 0.5 | 0.2926 | 0.2926 | 0.2926 | % | schematic | met on the schematic |
-| integrator_packet_error | charge of one Cs packet against fclk Cs times the reference the master sees, balanced and half a step either way | -0.5 to 0.5 | 0.09056 | 0.269 | 0.3131 | % | schematic | met on the schematic |
-| gm_ratio | master Gm at the reference common mode against a filter cell at vcm, code 32 | -1 to 1 | -0.07474 | -0.05134 | -0.04408 | % | schematic | met on the schematic |
-| master_common_mode | master output common mode under its own CMFB, inside the input range that keeps the quad saturated | 1.2 to 1.4 | 1.285 | 1.311 | 1.379 | V | schematic | met on the schematic |
-| dac_vb_error | shifter V_B in the loaded filter against the DAC's I R, code 32 | -2 to 2 | 0.0692 | 0.2698 | 0.8282 | % | schematic | met on the schematic |
-| quad_saturation_margin | worst vds - vdsat of the quad over an input common mode of 1.2 to 1.4 V | at least 100 | 141.2 | 178.9 | 227 | mV | schematic | met on the schematic |
-| vcm_level | node common mode taken from the reference pins | 1.28 to 1.32 | 1.3 | 1.3 | 1.3 | V | schematic | met on the schematic |
-| core_gm_deviation | Gm deviation over a +/-150 mV differential DC sweep, extracted core, worst of its transconductors at the codes that the bench sets across the range that the search selects | at most 10 | 0.1446 | 1.651 | 7.292 | % | extracted | met |
+| retune_vb_move | largest move of the filter's V_B (G1) from the retune request to the new done, in DAC steps read from the move from B to C | at most 0.1 | 0.04024 | 0.04024 | 0.09657 | steps | extracted core | met on the schematic |
+| retune_code_shift | code B, selected with the clock 5% fast, less code C, selected by the retune with the nominal clock | 1 to 6 | 2 | 3 | 4 | codes | extracted core | met on the schematic |
+| held_drift | cutoff drift per degree at the held code, the worse of the other temperature ends | at most 0.25 | 0.09819 | 0.1707 | 0.1968 | %/C | extracted core | met on the schematic |
+| held_drift_stretch | cutoff drift at the held code, stretch goal | at most 0.1 | 0.09819 | 0.1707 | 0.1968 | %/C | extracted core | missed on the schematic (stretch) |
+| model_hd3_floor | drop of the transistors' HD3 from 100 to 50 mVpp, unclocked trimmed filter | at least 9 | 11.04 | 11.04 | 11.04 | dB | extracted core | met on the schematic |
+| cell_gm_deviation | unit cell Gm deviation over +/-150 mV at code 32, the specification's Gm deviation limit | at most 10 | 0.1475 | 0.1946 | 5.486 | % | schematic | met on the schematic |
+| integrator_offset_shift | decision threshold moved by a 5 mV OTA offset, against 5% without chopping | at most 0.5 | 0.2928 | 0.2928 | 0.2928 | % | schematic | met on the schematic |
+| integrator_packet_error | charge of one Cs packet against fclk Cs times the reference the master sees, balanced and half a step either way | -0.5 to 0.5 | 0.09055 | 0.269 | 0.3131 | % | schematic | met on the schematic |
+| gm_ratio | master Gm at the reference common mode against a filter cell at vcm, code 32 | -1 to 1 | -0.07509 | -0.05135 | -0.04403 | % | schematic | met on the schematic |
+| master_common_mode | master output common mode under its own CMFB, inside the input range that keeps the quad saturated | 1.2 to 1.4 | 1.285 | 1.311 | 1.384 | V | schematic | met on the schematic |
+| dac_vb_error | shifter V_B in the loaded filter against the DAC's I R, code 32 | -2 to 2 | 0.04844 | 0.2711 | 0.961 | % | schematic | met on the schematic |
+| quad_saturation_margin | worst vds - vdsat of the quad over an input common mode of 1.2 to 1.4 V | at least 100 | 141 | 178.9 | 227.3 | mV | schematic | met on the schematic |
+| vcm_level | node common mode inside the IP, from its own pin through 1 kOhm | 1.28 to 1.32 | 1.3 | 1.3 | 1.3 | V | schematic | met on the schematic |
+| hold_step | step of the held filter shifter gate as the hold opens, in DAC steps, codes 8 to 56 | at most 0.1 | 0.01227 | 0.01686 | 0.02133 | steps | schematic | met on the schematic |
+| hold_droop | drift of the held filter shifter gate over 1 ms with the DAC at code 0 or 63, in DAC steps | at most 0.5 | 0.0008201 | 0.0008201 | 0.008623 | steps | schematic | met on the schematic |
+| core_gm_deviation | Gm deviation over a +/-150 mV differential DC sweep, extracted core, worst of its transconductors at the codes that the bench sets across the range that the search selects | at most 10 | 0.0914 | 3.406 | 7.315 | % | extracted | met |
 <!-- end of rows -->
 
 The output noise is an estimate from `.noise` on the filter path with the
@@ -240,8 +273,10 @@ nothing.
 ## 10. Typical curves
 
 The curves below are written by doc/plots.py (`make datasheet-plots`) from
-the same run and from the model's records of its model bench (`make
-model-records`).
+the clean-clone run of commit d0c8ff1 and from the model's records of its
+model bench (`make model-records`). They were not written again after the
+retune work, whose runs moved the trimmed cutoffs by under 0.2% at tt and
+ss_cold and not at all at ff_hot, and left the core's curves as they were.
 
 ![Trimmed response at the three corners](response.png)
 
