@@ -275,8 +275,9 @@ nothing.
 The curves below are written by doc/plots.py (`make datasheet-plots`) from
 the clean-clone run of commit d0c8ff1 and from the model's records of its
 model bench (`make model-records`). They were not written again after the
-retune work, whose runs moved the trimmed cutoffs by under 0.2% at tt and
-ss_cold and not at all at ff_hot, and left the core's curves as they were.
+retune work, whose runs moved the trimmed cutoffs by under 0.2% at the
+three corners. The core's Gm curves of that run are at codes 26, 33 and
+39, where the core bench now sweeps codes 24, 33 and 44.
 
 ![Trimmed response at the three corners](response.png)
 
