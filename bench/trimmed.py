@@ -273,6 +273,15 @@ def main():
     calibrated = cutoff(directory, "ac", code)
     print(f"f3db_mhz = {calibrated / 1e6:.5g}")
 
+    # one code up (down from the top code), to tell rounding from offset
+    last = 2 ** CODE_BITS - 1
+    print(f"code_margin = {min(code, last - code)}")
+    if code < last:
+        step = cutoff(directory, "ac_next", code + 1) / calibrated
+    else:
+        step = calibrated / cutoff(directory, "ac_next", code - 1)
+    print(f"code_step_pct = {100 * (step - 1):.4g}")
+
     # code held at the other temperature ends
     ends = [end for end in TEMPERATURE_ENDS if abs(end - temperature) > 1e-9]
     cutoffs = [held_cutoff(directory, code, corner_text, f"held_{temperature_label(end)}",

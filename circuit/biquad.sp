@@ -7,8 +7,19 @@
 .subckt biquad inp inn outp outn pg ns vcasn vcm ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2 vdd vss
 
 * transconductors and common-mode loops
-XCORE inp inn n1p n1n outp outn pg ns vcasn vcm
+XCORE inp inn n1p n1n outp outn pg nsf vcasn vcm
 + ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2 vdd vss gm_core
+
+* shifter sink line, low-passed
+* The master's shifters share ns, and their wake-up at a retune kicked it
+* by 0.2 mV for tens of ns at each of the first clock edges. The filter's
+* shifters take ns through 0.55 us. No DC current flows in the resistor.
+XRNS ns nsf vss sky130_fd_pr__res_high_po w=0.35 l=300
+XCN1 nsf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCN2 nsf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCN3 nsf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCN4 nsf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCN5 nsf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 * C1 and C2 use the 0.4 pF unit of Cs and Ch (13.99 um square drawn).
 * The ADC, gate and wire share of C2 is matched by a MOS share in Cs, so

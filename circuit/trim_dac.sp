@@ -1,9 +1,9 @@
 * ============================================================================
 * trim_dac.sp   6-bit V_B current DAC with the shifter replica
 * ============================================================================
-* V_B = (0.5 + code) I_u R_vb across XRVB. The replica loop forces the replica
+* V_B = (8.5 + code) I_u R_vb across XRVB. The replica loop forces the replica
 * shifter to copy it and hands its currents to every shifter through pg/ns.
-* half = 1 removes half a unit from the base, so a search rounds the code.
+* half = 1 removes the half unit, so a search rounds the code.
 * The loop closes outside, pgo to pg, so a testbench can open it.
 
 .subckt trim_dac c0 c1 c2 c3 c4 c5 half ibias ns pgo pg vcm vdd vss
@@ -12,13 +12,29 @@
 XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=33.1 l=4 ad=9.6 as=9.6 pd=66.78 ps=66.78
 *   5 uA in, 0.1 uA in each 1/4 unit, whose model bin carries less per um
 
-* half unit, on when half is low, and the only base
-* The cell's Gm has a large part that V_B does not tune, so the search must
-* span V_B down to nearly zero at -40 C with low passives.
+* half unit, on when half is low
 XHP halfb half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHN halfb half vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSH vbn halfb dh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUH dh  ibias    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XUH1 dh ibias mh  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUH2 mh ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*   two 1/4 units in series, the model bin of the bits. A w=0.5 device
+*   carried 0.53 to 0.64 of a unit over the corners.
+
+* base, eight units always on
+* One code moved the cutoff 2.36% at ff_hot (code 24), where Gm follows V_B
+* most steeply, so the unit is 0.78 of its old I R and the base keeps the
+* range. The crossings at ff, -40 C and ss, 85 C then select about 6 codes
+* from either end.
+XSB vbn vdd db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB0 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB1 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB2 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB3 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB4 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB5 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB6 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB7 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * binary bits
 XS0 vbn c0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,13 +114,13 @@ XU5_31 d5  ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 
 * buffer bleed
 XMBL vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58
-*   4 uA past the resistor, so the buffer's output device carries 4 to
-*   10.4 uA over the codes. With the DAC current alone its loop peaked by
+*   4 uA past the resistor, so the buffer's output device carries 4.9 to
+*   11.2 uA over the codes. With the DAC current alone its loop peaked by
 *   11 dB at code 9.
 
 * V_B resistor
-XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=214.2
-*   69 kOhm: V_B = 0.24 V at code 32, 6.9 mV a step
+XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=167.1
+*   54 kOhm: V_B = 0.22 V at code 32, 5.4 mV a step
 
 * vcm buffer
 * vbp follows vcm and sources the DAC current, so the replica follower works
@@ -127,13 +143,6 @@ XMDR rep rep src vss sky130_fd_pr__nfet_01v8 w=8    l=1.5 ad=2.32 as=2.32 pd=16.
 XMPR rep pg  vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMSR src ns  vss vss sky130_fd_pr__nfet_01v8 w=6    l=4.7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNS ns  ns  vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4.7 ad=1.09 as=1.09 pd=8.08  ps=8.08
-XCN1 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCN2 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCN3 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCN4 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCN5 ns vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-*   2 pF on the filter shifters' sink line, so the calibration path's
-*   wake-up moves ns by 0.25 mV rather than 0.4 mV during a retune
 
 * replica loop amplifier
 * The pair's currents are mirrored out, so pgo can sit at the shifters' PMOS
