@@ -11,6 +11,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="block testbenches, model and transistor HD3 at one corner")
+    commands.add_parser("matching", help="mismatch of the capacitor arrays and the cell tail")
     table = commands.add_parser("loop-table", help="nominal loop for the search's testbench")
     table.add_argument("--out", required=True, type=Path)
     for name, about in (("hd3", "HD3 against amplitude and frequency"),
@@ -25,6 +26,9 @@ def main(argv=None):
     if args.command == "bench":
         from model import bench
         return bench.main()
+    if args.command == "matching":
+        from model import matching
+        return matching.main()
     if args.command == "loop-table":
         from model import design
         args.out.parent.mkdir(parents=True, exist_ok=True)
