@@ -31,7 +31,8 @@ ADC_LOAD = 0.5e-12
 HD3_FREQUENCY = 1e5
 HD3_AMPLITUDES = (0.2, 0.1, 0.05)
 HD3_PERIODS = 4
-WORKERS = 4
+# ngspice runs at once, fewer through MODEL_WORKERS on a shared machine
+WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))
 
 
 # ----------------------------------------------------------------------------
