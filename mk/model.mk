@@ -4,8 +4,11 @@
 # The records read the parameters of a model bench run: by default the one
 # that the last signoff run left, or `make model-run` for a fresh one at tt.
 
-MODEL_RUN ?= build/signoff/claritytune/spec/model/tt
-RECORDS   ?= $(ROOT)/build/records
+MODEL_RUN        ?= build/signoff/claritytune/spec/model/tt
+RECORDS          ?= $(ROOT)/build/records
+MATCHING_RUNS    ?= build/matching
+MATCHING_SAMPLES ?= 5
+JOBS             ?= 2
 
 .PHONY: model-run model-records
 
@@ -14,11 +17,19 @@ model-run:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_run
 	$(MAKE) model-records MODEL_RUN=build/model_run/spec/model/tt
 
-# Every record runs, and a failure of any fails the target.
+# The spread takes its capacitor and tail terms from the matching bench's
+# sample runs. Every record runs, and a failure of any fails the target.
 model-records:
-	rm -rf $(RECORDS)
+	rm -rf $(RECORDS) $(MATCHING_RUNS)
+	$(PYTHON) doc/records.py stamp --runs $(RECORDS)
 	status=0; \
+	$(SIGNOFF) sim bench/records.toml matching --corner tt --samples $(MATCHING_SAMPLES) \
+	    -j $(JOBS) --out $(MATCHING_RUNS) > $(RECORDS)/matching.log 2>&1 || status=1; \
+	tail -n 3 $(RECORDS)/matching.log; \
 	for record in hd3 spread search; do \
-	    $(PYTHON) -m model $$record --run $(MODEL_RUN) --out $(RECORDS) || status=1; \
+	    $(PYTHON) -m model $$record --run $(MODEL_RUN) --out $(RECORDS) \
+	        --matching $(MATCHING_RUNS)/spec/matching || status=1; \
 	done; \
+	$(PYTHON) doc/records.py yield --records $(RECORDS) --run $(MODEL_RUN) \
+	    --out doc/yield_record.rst || status=1; \
 	exit $$status

@@ -5,6 +5,7 @@ import argparse
 from pathlib import Path
 
 DEFAULT_RUN = "build/signoff/claritytune/spec/model/tt"
+DEFAULT_MATCHING = "build/matching/spec/matching"
 
 
 def main(argv=None):
@@ -21,6 +22,8 @@ def main(argv=None):
         record.add_argument("--run", type=Path, default=Path(DEFAULT_RUN),
                             help="model bench run folder holding parameters.json")
         record.add_argument("--out", required=True, type=Path)
+        record.add_argument("--matching", type=Path, default=Path(DEFAULT_MATCHING),
+                            help="matching bench folder holding its sample runs (spread)")
     args = parser.parse_args(argv)
 
     if args.command == "bench":
@@ -36,4 +39,4 @@ def main(argv=None):
         return 0
 
     from model import records
-    return records.main(args.command, args.run, args.out)
+    return records.main(args.command, args.run, args.out, args.matching)

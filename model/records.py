@@ -6,6 +6,7 @@
 
 import csv
 import json
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -21,7 +22,9 @@ TARGETS = 400
 REPEATS = 20
 
 OFFSET_PLANTED = 5e-3           # V, the integrator testbench's planted offset
-CAP_SIGMA = 0.001               # relative, per capacitor of many MIM units
+TARGET_MHZ = 1.0
+SPEC_BAND = 0.05                # the specification's cutoff accuracy
+CENTRED_BAND = 0.02
 
 
 class RecordError(Exception):
@@ -53,6 +56,58 @@ def build(values):
 
 
 # ----------------------------------------------------------------------------
+# Mismatch of the capacitor arrays and the tail mirror
+# ----------------------------------------------------------------------------
+def column(path, name):
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or name not in rows[0]:
+        raise RecordError(f"{path} has no column {name}")
+    try:
+        return np.array([float(row[name]) for row in rows])
+    except (TypeError, ValueError):
+        raise RecordError(f"{path}: a value of {name} is not a number") from None
+
+
+def printed(path, name):
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(), re.MULTILINE)
+    if not found:
+        raise RecordError(f"{path} has no value of {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise RecordError(f"{path}: {name} = {found[-1]} is not a number") from None
+
+
+def load_matching(folder):
+    """Replicas of every sample run of the matching bench, pooled. Every
+    sample folder must hold its results, or the record fails."""
+    folder = Path(folder)
+    samples = sorted(folder.glob("*_sample_*"))
+    if not samples:
+        raise RecordError(f"{folder} holds no sample runs: run the matching bench first "
+                          f"(signoff sim bench/records.toml matching --corner tt --samples 5)")
+    ratio = np.concatenate([column(sample / "capacitors.csv", "ratio") for sample in samples])
+    mirror = np.concatenate([column(sample / "tails.csv", "mirror_ratio")
+                             for sample in samples])
+    sensitivity = np.array([printed(sample / "command.log", "gm_tail_sensitivity")
+                            for sample in samples])
+    if len(ratio) < 2 or len(mirror) < 2:
+        raise RecordError(f"{folder}: too few replicas for a sigma")
+    cap_sigma = float(np.std(ratio, ddof=1) / np.mean(ratio))
+    mirror_sigma = float(np.std(mirror, ddof=1) / np.mean(mirror))
+    return {"samples": len(samples), "capacitor_replicas": len(ratio),
+            "tail_replicas": len(mirror), "cap_ratio_sigma": cap_sigma,
+            "mirror_ratio": float(np.mean(mirror)), "mirror_sigma": mirror_sigma,
+            "gm_tail_sensitivity": float(np.mean(sensitivity)),
+            "tail_gm_sigma": float(abs(np.mean(sensitivity)) * mirror_sigma)}
+
+
+# ----------------------------------------------------------------------------
 # HD3 against amplitude and frequency
 # ----------------------------------------------------------------------------
 def record_hd3(values, out):
@@ -81,8 +136,9 @@ def vb_sigma(areas):
     return float(np.hypot(quad, shifter / np.sqrt(2)))
 
 
-def record_spread(values, out):
+def record_spread(values, out, matching):
     _, filter_model, loop = build(values)
+    terms = load_matching(matching)
     random = np.random.default_rng(SEED)
     code = values["code"]
     slope = (loop.slave_gm(min(code + 1, 63)) - loop.slave_gm(max(code - 1, 0))) / (
@@ -90,33 +146,51 @@ def record_spread(values, out):
     sigma_vb = vb_sigma(values["matched_areas"])
     comparator = values["comparator_sigma"]
     ota = calibration.pair_offset(values["matched_areas"]["ota"])
+    tail = terms["tail_gm_sigma"]
     table = loop.tabulated()
     master_slope = np.gradient(table.master_table, loop.vb_high)
     slave = np.array([loop.slave_gm(code) for code in range(64)])
     rows = []
     for draw in range(DRAWS):
         master_shift = random.normal(0.0, sigma_vb)
-        cs_scale = 1 + random.normal(0.0, CAP_SIGMA)
+        master_tail = 1 + random.normal(0.0, tail)
+        # the cutoff follows Cs / sqrt(C1 C2), so the arrays' ratio term
+        # is drawn on Cs alone
+        cs_scale = 1 + random.normal(0.0, terms["cap_ratio_sigma"])
         offset_pct = values["offset_shift_pct"] * random.normal(0.0, ota) / OFFSET_PLANTED
-        drawn = replace(table, master_table=table.master_table + master_slope * master_shift,
+        drawn = replace(table, master_table=(table.master_table + master_slope * master_shift)
+                        * master_tail,
                         cs=loop.cs * cs_scale,
                         dout_zero=loop.dout_zero - loop.gain * offset_pct)
         selected = drawn.search(offset=values["comparator_threshold"]
                                 + random.normal(0.0, comparator), random=random)
         scale = {name: (slave[selected] + slope * random.normal(0.0, sigma_vb)) / slave[code]
+                 * (1 + random.normal(0.0, tail))
                  for name in biquad.CELLS}
         trimmed = replace(filter_model,
-                          gm={name: filter_model.gm[name] * scale[name] for name in biquad.CELLS},
-                          c1=filter_model.c1 * (1 + random.normal(0.0, CAP_SIGMA)),
-                          c2=filter_model.c2 * (1 + random.normal(0.0, CAP_SIGMA)))
+                          gm={name: filter_model.gm[name] * scale[name] for name in biquad.CELLS})
         rows.append((draw, selected, trimmed.cutoff() / 1e6))
     write(out / "cutoff_spread.csv", ["draw", "code", "f3db_mhz"], rows)
     cutoff = np.array([row[2] for row in rows])
-    inside = np.mean((cutoff >= 0.95) & (cutoff <= 1.05))
+    codes = np.array([row[1] for row in rows])
+    error = abs(cutoff / TARGET_MHZ - 1)
+    inside = float(np.mean(error <= SPEC_BAND))
+    centred = float(np.mean(error <= CENTRED_BAND))
+    summary = {"draws": DRAWS, "seed": SEED, "mean_mhz": float(cutoff.mean()),
+               "sigma_pct": float(100 * cutoff.std(ddof=1) / cutoff.mean()),
+               "least_mhz": float(cutoff.min()), "greatest_mhz": float(cutoff.max()),
+               "least_code": int(codes.min()), "greatest_code": int(codes.max()),
+               "inside_spec_pct": 100 * inside, "inside_centred_pct": 100 * centred,
+               "vb_sigma_mv": 1e3 * sigma_vb, "comparator_sigma_mv": 1e3 * comparator,
+               "ota_sigma_mv": 1e3 * ota, "model_code": code, **terms}
+    (out / "spread.json").write_text(json.dumps(summary, indent=1))
     return [f"spread draws {DRAWS}, mean {cutoff.mean():.4f} MHz, sigma "
-            f"{100 * cutoff.std(ddof=1) / cutoff.mean():.2f}%, inside 5% {100 * inside:.1f}%",
+            f"{summary['sigma_pct']:.2f}%, inside 5% {100 * inside:.1f}%, "
+            f"inside 2% {100 * centred:.1f}%",
             f"spread V_B sigma {1e3 * sigma_vb:.2f} mV per cell, comparator "
-            f"{1e3 * comparator:.2f} mV, OTA {1e3 * ota:.2f} mV"]
+            f"{1e3 * comparator:.2f} mV, OTA {1e3 * ota:.2f} mV",
+            f"spread Cs / sqrt(C1 C2) sigma {100 * terms['cap_ratio_sigma']:.4f}%, tail Gm "
+            f"sigma {100 * tail:.3f}% per cell ({terms['samples']} sample runs)"]
 
 
 # ----------------------------------------------------------------------------
@@ -157,13 +231,17 @@ def write(path, header, rows):
                              for value in row])
 
 
-RECORDS = {"hd3": record_hd3, "spread": record_spread, "search": record_search}
+RECORDS = {"hd3": record_hd3, "search": record_search}
 
 
-def main(name, run, out):
+def main(name, run, out, matching=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
-        lines = RECORDS[name](load(run), out)
+        values = load(run)
+        if name == "spread":
+            lines = record_spread(values, out, matching)
+        else:
+            lines = RECORDS[name](values, out)
     except RecordError as error:
         print(f"model {name}: {error}")
         return 1
