@@ -87,7 +87,7 @@ def failure(log, where):
     if not log.is_file():
         return f"{log} is missing"
     for line in log.read_text(errors="replace").splitlines():
-        if where in line and ("failed" in line or "error" in line.lower()):
+        if where in line and re.search(r"failed|error|exited", line, re.IGNORECASE):
             return line.strip()
     return "no figure printed"
 
