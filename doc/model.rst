@@ -137,9 +137,9 @@ the comparator's systematic offset is -0.06 mV, and the decision noise is
 
 The records too long for CI read the parameters that a model bench run wrote
 (``parameters.json``). ``make model-run`` runs the model bench at tt and then
-``make model-records``, which writes ``build/records/``. Each record below is
-a model figure, from ``make model-records`` on the model bench folder of the
-run of section 3.
+``make model-records``, which writes ``build/records/`` and the yield
+record. Each record below is a model figure, from ``make model-records`` on
+the model bench folder of the run of section 3.
 
 HD3 against amplitude at 100 kHz and against frequency at 200 mVpp is
 listed in the following table, in dBc.
@@ -154,14 +154,23 @@ HD3 at 200 mVpp        -109.3    -103.3    -95.3     -89.1     -82.7     -78.5  
 Every point meets the specification's -40 dBc. HD3 rises steeply from
 283 to 400 mVpp, where the cell's fifth-order term takes over.
 
-Over 1,000 draws of the parameters' mismatch the trimmed cutoff has a mean
-of 1.0205 MHz and a sigma of 1.05%, and 99.9% of the draws lie within 5%
-(least 0.982 MHz, greatest 1.054 MHz, codes 33 and 34). Each draw moves the
-master's and each filter cell's V_B by 1.54 mV rms (the quad's pair and its
-two shifters), the comparator by 1.68 mV, the integrator's OTA by 1.50 mV
-through the planted-offset sensitivity of ``integrator_cal``, and C1, C2 and
-Cs by 0.1% each, an assumed matching of capacitors of many MIM units. The one
-draw in 1,000 outside 5% is high, at 1.054 MHz.
+The spread record draws the parameters' mismatch 1,000 times and runs the
+search on each draw. Each draw moves the master's and each filter cell's V_B
+through the quad's pair and its two shifters, the comparator's threshold, and
+the integrator's OTA offset through the planted-offset sensitivity of
+``integrator_cal``, all from the kit's Vt matching over the gate areas. Two
+terms come from the sample runs of the bench ``matching`` at tt
+(``bench/records.toml``), which ``make model-records`` runs first. Its
+capacitor deck holds 200 replicas of C1, C2 and Cs as built, each unit
+drawing the kit's own MIM mismatch, and gives the sigma of Cs / sqrt(C1 C2),
+which is drawn on Cs. Its cell deck holds 40 replicas of the cell, each fed
+from its own bias line source, and gives the sigma of the tail mirror's
+ratio. The Gm slope against tail current is read from one cell whose tail
+node takes 2% more current from a bench source, and the product is drawn on
+the master and on each filter cell independently. The figures, with the
+share of draws within 5% and within 2% of 1 MHz, are in the Claritytune
+Yield Record. Before these terms the record assumed 0.1% matching for each
+capacitor and left the tail mirror out.
 
 Over 400 targets across the code range and 20 searches each with the
 decision noise, 98.4% of the 8,000 searches returned the noiseless code,
@@ -173,6 +182,7 @@ decision noise, 98.4% of the 8,000 searches returned the noiseless code,
 The model leaves out even-order distortion, the CMFB loops and the excess
 phase in its large-signal equations, so it gives no HD2 and its HD3 above
 about 500 kHz is less certain than at 100 kHz. Its numerical floor is near
--120 dBc. The comparator's random offset and noise and the mismatch sigmas of
-the spread record come from the kit's matching coefficient and kT/C, not from
-simulation.
+-120 dBc. The comparator's random offset and noise and the V_B and OTA
+sigmas of the spread record come from the kit's matching coefficient and
+kT/C, not from simulation. The capacitor and tail terms come from sample
+runs, but the tail term's Gm slope is taken at code 32 alone.

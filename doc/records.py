@@ -301,13 +301,16 @@ def model_yield(records, run, out):
             "The terms that each draw adds are listed in the following table, as one "
             "sigma.\n",
             table(["Term", "Sigma", "Source"], terms) + "\n",
-            "The kit's cap_mim_m3_1 carries its own mismatch model, a relative sigma of "
-            "4.7e-3 um over the square root of the unit's area, which the sample runs "
-            f"draw for every unit. The tail of each cell mirrors its diode at "
-            f"{spread['mirror_ratio']:.3f} with a sigma of {100 * spread['mirror_sigma']:.2f}%, "
-            f"and a cell's Gm moves {spread['gm_tail_sensitivity']:.3f}% for 1% of tail "
-            f"current at code 32. The master and each filter cell draw their tail terms "
-            f"independently.\n",
+            f"The kit's cap_mim_m3_1 carries its own mismatch model, a relative sigma of "
+            f"sw_mm_cmim = {spread['mim_matching_um']:g} um (in the kit's "
+            f"libs.tech/combined/continuous/models_global.spice) over the square root of the "
+            f"unit's area, which the sample runs draw for every unit. One side of C1, C2 "
+            f"and Cs came out at a sigma of {100 * spread['c1_sigma']:.4f}%, "
+            f"{100 * spread['c2_sigma']:.4f}% and {100 * spread['cs_sigma']:.4f}%. The tail "
+            f"of each cell mirrors its diode at {spread['mirror_ratio']:.3f} with a sigma of "
+            f"{100 * spread['mirror_sigma']:.2f}%, and a cell's Gm moves "
+            f"{spread['gm_tail_sensitivity']:.3f}% for 1% of tail current at code 32. The "
+            f"master and each filter cell draw their tail terms independently.\n",
             heading("3. Cutoff after trim"),
             "The trimmed cutoff over the draws is listed in the following table.\n",
             table(["Figure", "Value"], [

@@ -42,6 +42,20 @@ def mim_units(text, prefix):
     return [(float(width), float(length)) for width, length in units]
 
 
+def kit_mim_matching(header):
+    """The kit's MIM matching coefficient (relative, um), from the global
+    model file that the corner's header includes."""
+    for line in Path(header).read_text().splitlines():
+        found = re.match(r"^\.include\s+(\S*models_global\.spice)", line.strip())
+        if found:
+            text = Path(found.group(1)).read_text()
+            value = re.search(r"\bsw_mm_cmim\s*=\s*(\S+)", text)
+            if value is None:
+                raise blocks.BlockError(f"{found.group(1)} has no sw_mm_cmim")
+            return float(value.group(1))
+    raise blocks.BlockError(f"{header} includes no models_global.spice")
+
+
 def array_units():
     """Units of each side of C1, C2 and Cs, read from the circuit files."""
     units = {}
@@ -190,7 +204,8 @@ def write_csv(path, header, rows):
 
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
-    _, netlist = blocks.corner_files()
+    head, netlist = blocks.corner_files()
+    print(f"mim_matching_um = {kit_mim_matching(head):.5g}")
 
     units = array_units()
     for array, sizes in units.items():

@@ -71,6 +71,11 @@ def column(path, name):
         raise RecordError(f"{path}: a value of {name} is not a number") from None
 
 
+def normalized(path, name):
+    values = column(path, name)
+    return values / values.mean()
+
+
 def printed(path, name):
     if not path.is_file():
         raise RecordError(f"{path} is missing")
@@ -96,6 +101,9 @@ def load_matching(folder):
                              for sample in samples])
     sensitivity = np.array([printed(sample / "command.log", "gm_tail_sensitivity")
                             for sample in samples])
+    arrays = {name: np.concatenate([normalized(sample / "capacitors.csv", f"{name}{side}")
+                                    for sample in samples for side in "pn"])
+              for name in ("c1", "c2", "cs")}
     if len(ratio) < 2 or len(mirror) < 2:
         raise RecordError(f"{folder}: too few replicas for a sigma")
     cap_sigma = float(np.std(ratio, ddof=1) / np.mean(ratio))
@@ -104,6 +112,8 @@ def load_matching(folder):
             "tail_replicas": len(mirror), "cap_ratio_sigma": cap_sigma,
             "mirror_ratio": float(np.mean(mirror)), "mirror_sigma": mirror_sigma,
             "gm_tail_sensitivity": float(np.mean(sensitivity)),
+            "mim_matching_um": printed(samples[0] / "command.log", "mim_matching_um"),
+            **{f"{name}_sigma": float(np.std(values, ddof=1)) for name, values in arrays.items()},
             "tail_gm_sigma": float(abs(np.mean(sensitivity)) * mirror_sigma)}
 
 
