@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import textwrap
+import time
 import tomllib
 from pathlib import Path
 
@@ -38,7 +39,8 @@ def stamp(runs):
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                              cwd=ROOT, capture_output=True, text=True, check=True).stdout
     Path(runs).mkdir(parents=True, exist_ok=True)
-    (Path(runs) / "source.txt").write_text(f"commit {commit}\ndirty {int(bool(changed))}\n")
+    (Path(runs) / "source.txt").write_text(f"commit {commit}\ndirty {int(bool(changed))}\n"
+                                           f"started {time.time():.0f}\n")
     return 0
 
 
@@ -50,8 +52,14 @@ def source(runs):
     if "commit" not in words or words.get("dirty") not in ("0", "1"):
         raise RecordError(f"{path} is not a commit and a dirty flag")
     if words["dirty"] == "1":
-        return f"the working tree of commit {words['commit']} with uncommitted changes"
-    return f"commit {words['commit']} with a clean working tree"
+        where = f"the working tree of commit {words['commit']} with uncommitted changes"
+    else:
+        where = f"commit {words['commit']} with a clean working tree"
+    try:
+        minutes = (time.time() - float(words["started"])) / 60
+    except (KeyError, ValueError):
+        return where
+    return f"{where}, and took {minutes:.0f} minutes of wall time up to this record"
 
 
 def figures(*paths):
