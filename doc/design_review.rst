@@ -468,7 +468,9 @@ fourth-order version) and are not yet covered.
      - The CI time of each landing, recorded in the README: the
        clean-clone run of commit 0cbd7cf took 23 min 40 s on 8 cores, and
        ``whole`` took 876, 943 and 848 s of transient analysis at tt,
-       ss_cold and ff_hot.
+       ss_cold and ff_hot. Outside CI, ``make mismatch-records`` and
+       ``make crossings-function`` write the Claritytune Mismatch Record
+       and the Claritytune Function Record, failures included.
    * - 31
      - The scale for the noise stretch leaves the noise over 150 uVrms
        and the current near 650 uA.
