@@ -134,8 +134,9 @@ def drain_sum(cell, devices):
 # The cell of the model's testbench, with its CMFB and bias, gives the Gm
 # slope against its tail current. A bench source draws extra current out of
 # its tail node, which adds to the tail exactly as a mirror error does. The
-# replicas share its bias lines and each takes a line's current from its
-# own source, so their spread is that of the cell's own mirror and devices.
+# replicas share its DAC, cascode and CMFB lines, and each takes a bias
+# line's current from a source of its own, so the spread of their tails is
+# that of their own mirrors.
 def tail_deck(tail, replicas):
     cells = ["xcell"] + [f"xrep{replica}" for replica in range(replicas)]
     instances = "\n".join(
