@@ -32,8 +32,13 @@ class RecordError(Exception):
 # ----------------------------------------------------------------------------
 # Reading runs and limits
 # ----------------------------------------------------------------------------
-def stamp(runs):
-    """The commit that a long run starts on, and whether the tree is dirty."""
+def stamp(runs, finish=False):
+    """The commit that a long run starts on, and whether the tree is dirty.
+    With finish, the time that the runs ended is added."""
+    if finish:
+        with open(Path(runs) / "source.txt", "a") as handle:
+            handle.write(f"finished {time.time():.0f}\n")
+        return 0
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
@@ -56,10 +61,10 @@ def source(runs):
     else:
         where = f"commit {words['commit']} with a clean working tree"
     try:
-        minutes = (time.time() - float(words["started"])) / 60
+        minutes = (float(words["finished"]) - float(words["started"])) / 60
     except (KeyError, ValueError):
         return where
-    return f"{where}, and took {minutes:.0f} minutes of wall time up to this record"
+    return f"{where}, and took {minutes:.0f} minutes of wall time"
 
 
 def figures(*paths):
@@ -284,6 +289,11 @@ def model_yield(records, run, out):
     if not path.is_file():
         raise RecordError(f"{path} is missing: the spread record failed or did not run")
     spread = json.loads(path.read_text())
+    stamped = Path(run).parents[2]
+    if (stamped / "source.txt").is_file():
+        model_source = f"The model bench ran on {source(stamped)}."
+    else:
+        model_source = "The model bench run carries no stamp of its commit."
     terms = [
         ["V_B of each cell (quad pair and two shifters)", f"{spread['vb_sigma_mv']:.2f} mV",
          "kit's Vt matching over the gate areas"],
@@ -301,8 +311,8 @@ def model_yield(records, run, out):
             heading("1. Runs"),
             f"``make model-records`` draws the model's mismatch {spread['draws']:,} times "
             f"(seed {spread['seed']}) around the parameters of the model bench run in "
-            f"``{run}`` at tt, whose search selects code {spread['model_code']}. The records "
-            f"were made on {source(records)}. The capacitor and tail terms come from "
+            f"``{run}`` at tt, whose search selects code {spread['model_code']}. "
+            f"{model_source} The records were made on {source(records)}. The capacitor and tail terms come from "
             f"{spread['samples']} fixed-seed sample runs of the bench ``matching`` at tt "
             f"(``bench/records.toml``), each holding replicas of the block as built.\n",
             heading("2. Mismatch terms"),
@@ -342,6 +352,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("stamp")
     command.add_argument("--runs", required=True, type=Path)
+    command.add_argument("--finish", action="store_true")
     command = commands.add_parser("mismatch")
     command.add_argument("--runs", required=True, type=Path)
     command.add_argument("--samples", required=True, type=int)
@@ -359,7 +370,7 @@ def main(argv=None):
 
     try:
         if args.command == "stamp":
-            return stamp(args.runs)
+            return stamp(args.runs, args.finish)
         if args.command == "mismatch":
             return mismatch(args.runs, args.samples, args.corners.split(), args.out)
         if args.command == "function":

@@ -22,6 +22,7 @@ mismatch-records: cosim layout
 	        --out $(MISMATCH_RUNS)/$$corner > $(MISMATCH_RUNS)/$$corner.log 2>&1; \
 	    tail -n 3 $(MISMATCH_RUNS)/$$corner.log; \
 	done
+	$(PYTHON) doc/records.py stamp --runs $(MISMATCH_RUNS) --finish
 	$(PYTHON) doc/records.py mismatch --runs $(MISMATCH_RUNS) --samples $(SAMPLES) \
 	    --corners "$(MISMATCH_CORNERS)" --out doc/mismatch_record.rst
 
@@ -32,5 +33,6 @@ crossings-function: cosim layout
 	    --corner $(shell echo $(FUNCTION_CROSSINGS) | tr ' ' ',') \
 	    --out $(FUNCTION_RUNS)/whole > $(FUNCTION_RUNS)/whole.log 2>&1; \
 	tail -n 3 $(FUNCTION_RUNS)/whole.log
+	$(PYTHON) doc/records.py stamp --runs $(FUNCTION_RUNS) --finish
 	$(PYTHON) doc/records.py function --runs $(FUNCTION_RUNS)/whole \
 	    --crossings "$(FUNCTION_CROSSINGS)" --out doc/function_record.rst
