@@ -35,6 +35,11 @@ x_ss_low_passives             ss       1.7 V   -40 C   low       low
 x_ff_high_passives            ff       1.9 V   85 C    high      high
 ============================  =======  ======  ======  ========  ========
 
+``bench/crossings.toml`` also holds x_tt_low_supply and x_tt_high_supply
+(tt at 1.7 V and 1.9 V, 27 C, nominal passives). ``make crossings-function``
+runs the whole circuit at x_ss_hot, x_ff_cold and these two, and writes the
+Claritytune Function Record.
+
 2. Trimmed filter
 =================
 
