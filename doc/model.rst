@@ -162,8 +162,9 @@ the integrator's OTA offset through the planted-offset sensitivity of
 terms come from the sample runs of the bench ``matching`` at tt
 (``bench/records.toml``), which ``make model-records`` runs first. Its
 capacitor deck holds 200 replicas of C1, C2 and Cs as built, each unit
-drawing the kit's own MIM mismatch, and gives the sigma of Cs / sqrt(C1 C2),
-which is drawn on Cs. Its cell deck holds 40 replicas of the cell, each fed
+drawing the kit's own MIM mismatch, and gives the sigma of each capacitor
+and of Cs / sqrt(C1 C2). Each draw takes C1, C2 and Cs apart, because Cs
+moves only the code while C1 and C2 move the cutoff itself. Its cell deck holds 40 replicas of the cell, each fed
 from its own bias line source, and gives the sigma of the tail mirror's
 ratio. The Gm slope against tail current is read from one cell whose tail
 node takes 2% more current from a bench source, and the product is drawn on

@@ -101,8 +101,9 @@ def load_matching(folder):
                              for sample in samples])
     sensitivity = np.array([printed(sample / "command.log", "gm_tail_sensitivity")
                             for sample in samples])
-    arrays = {name: np.concatenate([normalized(sample / "capacitors.csv", f"{name}{side}")
-                                    for sample in samples for side in "pn"])
+    arrays = {name: np.concatenate([(normalized(sample / "capacitors.csv", f"{name}p")
+                                     + normalized(sample / "capacitors.csv", f"{name}n")) / 2
+                                    for sample in samples])
               for name in ("c1", "c2", "cs")}
     if len(ratio) < 2 or len(mirror) < 2:
         raise RecordError(f"{folder}: too few replicas for a sigma")
@@ -164,9 +165,7 @@ def record_spread(values, out, matching):
     for draw in range(DRAWS):
         master_shift = random.normal(0.0, sigma_vb)
         master_tail = 1 + random.normal(0.0, tail)
-        # the cutoff follows Cs / sqrt(C1 C2), so the arrays' ratio term
-        # is drawn on Cs alone
-        cs_scale = 1 + random.normal(0.0, terms["cap_ratio_sigma"])
+        cs_scale = 1 + random.normal(0.0, terms["cs_sigma"])
         offset_pct = values["offset_shift_pct"] * random.normal(0.0, ota) / OFFSET_PLANTED
         drawn = replace(table, master_table=(table.master_table + master_slope * master_shift)
                         * master_tail,
@@ -178,7 +177,9 @@ def record_spread(values, out, matching):
                  * (1 + random.normal(0.0, tail))
                  for name in biquad.CELLS}
         trimmed = replace(filter_model,
-                          gm={name: filter_model.gm[name] * scale[name] for name in biquad.CELLS})
+                          gm={name: filter_model.gm[name] * scale[name] for name in biquad.CELLS},
+                          c1=filter_model.c1 * (1 + random.normal(0.0, terms["c1_sigma"])),
+                          c2=filter_model.c2 * (1 + random.normal(0.0, terms["c2_sigma"])))
         rows.append((draw, selected, trimmed.cutoff() / 1e6))
     write(out / "cutoff_spread.csv", ["draw", "code", "f3db_mhz"], rows)
     cutoff = np.array([row[2] for row in rows])

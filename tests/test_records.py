@@ -48,6 +48,7 @@ def test_matching_pools_every_sample():
     mirror = np.array([3.70, 3.62, 3.66, 3.66])
     assert terms["mirror_sigma"] == pytest.approx(np.std(mirror, ddof=1) / mirror.mean())
     assert terms["gm_tail_sensitivity"] == pytest.approx(0.15)
+    assert terms["c1_sigma"] == 0 and terms["mim_matching_um"] == pytest.approx(0.0047)
     assert terms["tail_gm_sigma"] == pytest.approx(0.15 * terms["mirror_sigma"])
 
 
