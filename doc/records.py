@@ -201,8 +201,8 @@ def mismatch(runs, samples, corner_names, out):
             table(["Corner", "Sample", "Code", "f3dB (MHz)", "Result"], rows) + "\n",
             f"The share of samples within {100 * CENTRED_BAND:g}% of {TARGET_MHZ:g} MHz "
             f"({mhz_range(centre_low, centre_high)}) is listed in the following table.\n",
-            table(["Corner", "Samples with a cutoff", f"Within {100 * CENTRED_BAND:g}%", "Share", "Least (MHz)",
-                   "Greatest (MHz)"],
+            table(["Corner", "Samples with a cutoff", f"Within {100 * CENTRED_BAND:g}%",
+                   "Share", "Least (MHz)", "Greatest (MHz)"],
                   [[corner, str(count), str(centred),
                     f"{100 * centred / samples:.0f}%" if samples else "none",
                     number(least, 4), number(greatest, 4)]
@@ -244,7 +244,8 @@ def function(runs, crossing_names, out):
         values = figures(folder / "run.log", folder / "post.log")
         missing = [name for name in FUNCTION_FIGURES if not present(values.get(name))]
         if missing:
-            verdict = f"failed, no {', '.join(missing)} ({failure(runs.parent / 'whole.log', crossing)})"
+            reason = failure(runs.parent / "whole.log", crossing)
+            verdict = f"failed, no {', '.join(missing)} ({reason})"
         else:
             misses = [name for name, value, bounds in
                       (("gain", values["gain_db"], gain), ("HD3", values["hd3_dbc"], hd3),
@@ -312,7 +313,8 @@ def model_yield(records, run, out):
             f"``make model-records`` draws the model's mismatch {spread['draws']:,} times "
             f"(seed {spread['seed']}) around the parameters of the model bench run in "
             f"``{run}`` at tt, whose search selects code {spread['model_code']}. "
-            f"{model_source} The records were made on {source(records)}. The capacitor and tail terms come from "
+            f"{model_source} The records were made on {source(records)}. "
+            f"The capacitor and tail terms come from "
             f"{spread['samples']} fixed-seed sample runs of the bench ``matching`` at tt "
             f"(``bench/records.toml``), each holding replicas of the block as built.\n",
             heading("2. Mismatch terms"),
