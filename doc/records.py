@@ -64,7 +64,8 @@ def source(runs):
         minutes = (float(words["finished"]) - float(words["started"])) / 60
     except (KeyError, ValueError):
         return where
-    return f"{where}, and took {minutes:.0f} minutes of wall time"
+    unit = "minute" if round(minutes) == 1 else "minutes"
+    return f"{where}, and took {minutes:.0f} {unit} of wall time"
 
 
 def figures(*paths):
