@@ -64,19 +64,9 @@ XCV2 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCV3 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCV4 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCV5 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV6 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV7 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV8 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV9 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV10 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV11 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV12 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV13 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV14 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCV15 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-*   6 pF. The master's cascodes switch on and off with the calibration
-*   path and kicked this line by 330 mV at done with none, 55 mV with
-*   2 pF and 28 mV with 6 pF.
+*   2 pF. The master's cascodes switch on and off with the calibration
+*   path and kicked this line by 330 mV at done with none. The filter
+*   takes vcasn through its own low-pass.
 
 * outputs
 XO0  ib0  vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -7,13 +7,32 @@
 .subckt biquad inp inn outp outn pg ns vcasn vcm ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2 vdd vss
 
 * transconductors and common-mode loops
-XCORE inp inn n1p n1n outp outn pg nsf vcasn vcm
+XCORE inp inn n1p n1n outp outn pg nsf vcasnf vcmf
 + ib_g1 ib_g2 ib_g3a ib_g3b ib_c1 ib_c2 vdd vss gm_core
 
-* shifter sink line, low-passed
-* The master's shifters share ns, and their wake-up at a retune kicked it
-* by 0.2 mV for tens of ns at each of the first clock edges. The filter's
-* shifters take ns through 0.55 us. No DC current flows in the resistor.
+* bias lines shared with the calibration path, low-passed
+* The calibration path's wake-up at a retune kicks the lines that its
+* master and Cs followers share with the filter: vcasn by 20 mV for
+* microseconds, vcm by 15 mV and ns by 0.75 mV for tens of ns at the first
+* clock edges. The filter takes each through about 1 us. Only gates hang
+* on these lines, so no DC current flows in the resistors.
+XRCS vcasn vcasnf vss sky130_fd_pr__res_high_po w=0.35 l=300
+XCC1 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC2 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC3 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC4 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC5 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC6 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC7 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC8 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC9 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCC10 vcasnf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XRCM vcm vcmf vss sky130_fd_pr__res_high_po w=0.35 l=300
+XCM1 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCM2 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCM3 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCM4 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCM5 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XRNS ns nsf vss sky130_fd_pr__res_high_po w=0.35 l=300
 XCN1 nsf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCN2 nsf vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
