@@ -21,15 +21,21 @@ rn1p n1 n1p 1k
 rn1n n1 n1n 1k
 xg2  n1p  n1n  outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
 xg3b outp outn outn outp pg ns cmc vcasn ib3 vdd 0 gm_cell
-xcm  outp outn cmo vcm ib4 vdd 0 cmfb
+xcm  outp outn cmo vcm ib6 vdd 0 cmfb
 xc2p1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xc2p2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xc2p3 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xc2p4 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2p5 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2p6 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2p7 outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xc2n1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xc2n2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xc2n3 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 xc2n4 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2n5 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2n6 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xc2n7 outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 cwp outp 0 20f

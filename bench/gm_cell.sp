@@ -17,7 +17,7 @@ rvcm vcms vcm 1k
 xbias vcm vcasn ib0 ns ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pg pg vcm vdd 0 trim_dac
 xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
-xcm outp outn cmc vcm ib3 vdd 0 cmfb
+xcm outp outn cmc vcm ib6 vdd 0 cmfb
 * the CMFB was sized for two cells, a second one holds the same load
 xcell2 inp2 inn2 outp2 outn2 pg ns cmc vcasn ib4 vdd 0 gm_cell
 vi2p inp2 0 {vcm_out}

@@ -37,10 +37,10 @@ integrator, SC reference and master stand-in through one calibration bit
 * Its Gm is fclk Cs (1 + gm_error), with Cs from the PDK's own MIM values.
 * The legs give it the output conductance of a unit cell, 1.6% of Gm (the
 * worst corner of the gm_cell bench).
-* Cs is 11 MIM units and a MOS share of about 1.48 pF. Each run measures the
+* Cs is 19 MIM units and a MOS share of about 1.94 pF. Each run measures the
 * MOS share at its last point, so the packet is judged against the Cs built.
-.param cs_mim      = {11*sw_cap_mim_ca*(13.99 + sw_cap_mim_dw*1e6)**2}
-.param cs_side     = {cs_mim + 1.48p}
+.param cs_mim      = {19*sw_cap_mim_ca*(13.99 + sw_cap_mim_dw*1e6)**2}
+.param cs_side     = {cs_mim + 1.94p}
 .param g_master    = {cs_side/period/2*(1 + gm_error)}
 .param i_master    = {g_master*vref}
 .param master_loss = 0.016
@@ -107,8 +107,8 @@ gmastp sump 0 refp refn {g_master}
 gmastn 0 sumn refp refn {g_master}
 rmastp vcm_s sump {r_master}
 rmastn vcm_s sumn {r_master}
-cmastp sump 0 230f
-cmastn sumn 0 230f
+cmastp sump 0 345f
+cmastn sumn 0 345f
 bcmfbp sump 0 i = 20u*((v(sump) + v(sumn))/2 - v(vcm_s))
 bcmfbn sumn 0 i = 20u*((v(sump) + v(sumn))/2 - v(vcm_s))
 

@@ -26,7 +26,7 @@ rrefp ip refp 1k
 rrefn in refn 1k
 vvcm vcms 0 1.3
 rvcm vcms vcm 1k
-xbias vcm vcasn ib_dac ns ib_g ib_c ib_twin ib5 ib6 ib7
+xbias vcm vcasn ib_dac ns ib_g ib_twin ib4 ib5 ib_c ib6
 + ibm_g_on ibm_c_on spare1 spare2 ib12 vdd 0 bias
 
 * ----------------------------------------------------------------------------

@@ -22,7 +22,7 @@ xdac c0 c1 c2 c3 c4 c5 0 ib0 ns pgo pg vcm vdd 0 trim_dac
 * master on pg
 vin in 0 1.3
 vout out 0 1.3
-xgm  in in out out pg ns cmc vcasn ib7 vdd 0 gm_cell
+xgm  in in out out pg ns cmc vcasn ib8 vdd 0 gm_cell
 
 * hold and the four cells of the biquad on pgf
 vhold hold 0 {hold_open*vdd}

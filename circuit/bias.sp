@@ -3,7 +3,8 @@
 * ============================================================================
 * I = 1 / (2 K R^2) with K = 4 devices' ratio in strong inversion. The main
 * core runs in moderate inversion, so its current rises only 1.35 times from
-* -40 to 85 C. Each ibN sources 5 uA into a block's own diode.
+* -40 to 85 C. Each ibN sources 5 uA into a block's own diode, and the
+* transconductor lines ib2 to ib5 and ib8 source 7.5 uA.
 
 .subckt bias vcm vcasn ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 vdd vss
 
@@ -82,13 +83,13 @@ XCV15 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XO0  ib0  vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 *   DAC reference, from the V_B core
 XO1  ib1  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO2  ib2  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO3  ib3  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO4  ib4  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO5  ib5  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO2  ib2  pb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XO3  ib3  pb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XO4  ib4  pb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XO5  ib5  pb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XO6  ib6  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XO7  ib7  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XO8  ib8  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XO8  ib8  pb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XO9  ib9  pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XO10 ib10 pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XO11 ib11 pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58

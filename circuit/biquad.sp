@@ -14,7 +14,7 @@ XCORE inp inn n1p n1n outp outn pg ns vcasn vcm
 * The ADC, gate and wire share of C2 is matched by a MOS share in Cs, so
 * the MIM corner cancels in Cs / sqrt(C1 C2).
 
-* C1, 12 units per side
+* C1, 19 units per side
 XC1p01 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1p02 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1p03 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
@@ -27,6 +27,13 @@ XC1p09 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1p10 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1p11 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1p12 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p13 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p14 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p15 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p16 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p17 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p18 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1p19 n1p vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1n01 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1n02 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1n03 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
@@ -39,18 +46,32 @@ XC1n09 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1n10 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1n11 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC1n12 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-*   4.80 pF, with about 0.29 pF of G2 gates, drains and wire, 5.09 pF
+XC1n13 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n14 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n15 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n16 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n17 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n18 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC1n19 n1n vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+*   7.60 pF, with about 0.57 pF of G2 gates, drains and wire, 8.17 pF
 
-* C2, 4 units per side
+* C2, 7 units per side
 XC2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC2p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC2p3 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC2p4 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2p5 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2p6 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2p7 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC2n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC2n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC2n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XC2n4 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-*   1.60 pF, with about 0.47 pF of G3 gates, drains and wire and the
-*   0.5 pF ADC input, 2.57 pF
+XC2n5 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2n6 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XC2n7 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+*   2.80 pF, with about 0.92 pF of G3 gates, drains and wire and the
+*   0.5 pF ADC input, 4.22 pF. The ADC input does not scale with the
+*   cells, so C2 holds 7 units where the cells' scale alone gives 6.
 
 .ends biquad

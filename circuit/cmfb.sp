@@ -36,6 +36,7 @@ XNB yb yb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * load control
 XNX  cmc ya  vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.52 as=0.52 pd=4.18 ps=4.18
 XMCD cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-*   twice a cell's controlled load, 2.2 uA at balance
+*   4/3 of a cell's controlled load, 2.2 uA at balance and 1.65 uA in each
+*   cell
 
 .ends cmfb

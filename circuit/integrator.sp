@@ -108,12 +108,18 @@ XCHP2 inp outp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCHP3 inp outp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCHP4 inp outp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCHP5 inp outp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCHP6 inp outp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCHP7 inp outp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCHP8 inp outp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCHN1 inn outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCHN2 inn outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCHN3 inn outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCHN4 inn outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCHN5 inn outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-*   Ch = 5 units of 0.4 pF per side, the same unit as Cs
+XCHN6 inn outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCHN7 inn outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCHN8 inn outn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+*   Ch = 8 units of 0.4 pF per side, the same unit as Cs
 
 * ----------------------------------------------------------------------------
 * Ch reset

@@ -1,5 +1,5 @@
 * ============================================================================
-* sc_reference.sp   switched-capacitor reference resistor, Cs = 5.7 pF per side
+* sc_reference.sp   switched-capacitor reference resistor, Cs = 9.5 pF per side
 * ============================================================================
 
 .subckt sc_reference refp refn sump sumn phi1 phi1b phi2 phi2b vcm nbias vdd vss
@@ -23,7 +23,7 @@ XPS2N topn phi2b sumn vdd sky130_fd_pr__pfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd
 XNS2N topn phi2  sumn vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
-* Cs, 11 MIM units of 0.4 pF and a MOS share per side
+* Cs, 19 MIM units of 0.4 pF and a MOS share per side
 * ----------------------------------------------------------------------------
 * Any share of Cs added later must also sit between top and bottom plate. A
 * share to vss would see the summing-node residual that the followers remove.
@@ -38,6 +38,14 @@ XCp08 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCp09 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCp10 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCp11 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp12 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp13 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp14 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp15 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp16 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp17 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp18 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp19 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 XCn01 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCn02 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
@@ -50,22 +58,30 @@ XCn08 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCn09 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCn10 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCn11 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn12 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn13 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn14 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn15 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn16 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn17 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn18 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn19 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 * MOS share of Cs
-* Matches the ADC, gate and wire share of C1 and C2, which the MIM corner
-* does not move, so Cs / sqrt(C1 C2) holds over the MIM corner. The gate
-* sits on the top plate and the channel on the bottom plate, in an isolated
-* p-well like the followers. About 1.8 pF, 29% of Cs, which also counts the
-* extracted wiring of n1 and n2 (220 fF and 250 fF per side).
-* Drawn 8.1/16 rather than 16.2/8 for the same gate area. The gate overlap
-* onto source and drain scales with W and lies outside the intrinsic gate
-* capacitance the share is sized by, so at 16.2/8 it added about 17 fF per
-* side to every packet. At 8.1/16 it is about 9 fF, and the channel RC stays
+* Matches the non-MIM share of C1 and C2 (ADC input, gates, drains and
+* extracted wiring), which the MIM corner does not move, so Cs / sqrt(C1 C2)
+* holds over the MIM corner. The share is the mean of the two nodes'
+* non-MIM fractions that the node_capacitance testbench measures, 20.3% of
+* Cs or about 1.94 pF at tt. The gate sits on the top plate and the channel
+* on the bottom plate, in an isolated p-well like the followers.
+* The gate overlap onto source and drain scales with W and lies outside the
+* intrinsic gate capacitance the share is sized by, so the devices are long
+* and narrow (about 9 fF of overlap per side), and the channel RC stays
 * under 5 ns down to the lowest gate bias of 0.52 V (ff, 85 C).
-XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35 pd=16.78 ps=16.78
-XMCp2 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35 pd=16.78 ps=16.78
-XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35 pd=16.78 ps=16.78
-XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35 pd=16.78 ps=16.78
+XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=8.73 l=16 ad=2.53 as=2.53 pd=18.04 ps=18.04
+XMCp2 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=8.73 l=16 ad=2.53 as=2.53 pd=18.04 ps=18.04
+XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.73 l=16 ad=2.53 as=2.53 pd=18.04 ps=18.04
+XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.73 l=16 ad=2.53 as=2.53 pd=18.04 ps=18.04
 
 * ----------------------------------------------------------------------------
 * Bottom-plate followers
@@ -75,12 +91,13 @@ XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.1 l=16 ad=2.35 as=2.35
 * during phi1, both through the same follower, so each packet is Cs times
 * (ref - vcm) whatever that residual and the follower's own offset are.
 * Body tied to source (isolated p-well) for a gain of 0.99.
-XFP vdd gatep botp botp sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XFN vdd gaten botn botn sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-*   25 uA each from the integrator's bias, 5 x its diode. Less current
-*   leaves the sample unsettled at ss, -40 C.
-XSP botp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSN botn nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFP vdd gatep botp botp sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XFN vdd gaten botn botn sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+*   37.5 uA each from the integrator's bias, 7.5 x its diode, so the
+*   follower's gm keeps pace with Cs. Less current leaves the sample
+*   unsettled at ss, -40 C.
+XSP botp nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XSN botn nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * ----------------------------------------------------------------------------
 * Follower input selection

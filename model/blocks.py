@@ -57,7 +57,7 @@ xdac c0 c1 c2 c3 c4 c5 half ib0 ns pg pg vcm vdd 0 trim_dac""" % {"root": ROOT}
 # The cell and its CMFB as in the gm_cell testbench. The CMFB was sized for
 # two cells, so a second one holds the same load.
 CELL = """xcell inp inn outp outn pg ns cmc vcasn ib2 vdd 0 gm_cell
-xcm outp outn cmc vcm ib3 vdd 0 cmfb
+xcm outp outn cmc vcm ib6 vdd 0 cmfb
 xtwin inp2 inn2 outp2 outn2 pg ns cmc vcasn ib4 vdd 0 gm_cell
 vtwin inp2 0 1.3
 vtwinn inn2 0 1.3

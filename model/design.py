@@ -15,15 +15,15 @@ from model.cell import Cell
 
 ROOT = Path(__file__).resolve().parent.parent
 
-K_N = 55e-6            # A/V2, each quad device (two halves)
+K_N = 82.5e-6          # A/V2, each quad device (three units)
 THETA = 0.2            # 1/V
-TAIL = 18.75e-6        # A
-TRIODE = 13e3          # ohm, M5 and M6 at their bias
+TAIL = 27.5e-6         # A
+TRIODE = 8.7e3         # ohm, M5 and M6 at their bias
 VOV7 = 0.15            # V
 DAC_STEP = 6.9e-3      # V, 0.1 uA into 69 kohm
 HALF_STEP = 0.5        # steps that half takes off V_B
-CS = 6.2e-12           # F per side, 11 MIM units and the MOS share
-CH = 2e-12             # F
+CS = 9.5e-12           # F per side, 19 MIM units and the MOS share
+CH = 3.2e-12           # F
 FCLK = 4e6             # Hz
 VREF = 0.1             # V
 CYCLES = 8

@@ -21,15 +21,15 @@ FIT_FILE = ROOT / "build" / "sizing" / "nfet_fit.json"
 # Nominal values
 # ----------------------------------------------------------------------------
 
-GM_TARGET     = 22e-6
+GM_TARGET     = 33e-6
 VB_MID        = 0.20
 UNITS_BASE    = 40.0
 UNITS_MID     = 71.5
-TAIL_CURRENT  = 18e-6
+TAIL_CURRENT  = 27e-6
 COMMON_MODE   = 1.3
 SPAN          = 0.15
-C1_PER_SIDE   = 5e-12
-C2_PER_SIDE   = 2.5e-12
+C1_PER_SIDE   = 7.5e-12
+C2_PER_SIDE   = 3.75e-12
 
 # M5 and M6 are widened until this overdrive gives R, which leaves V_C
 # near 1.3 V and the follower M7 in saturation.

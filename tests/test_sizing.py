@@ -113,8 +113,8 @@ def test_ideal_biquad_cuts_off_at_one_megahertz():
     assert biquad_cutoff() / 1e6 == pytest.approx(1.0, rel=0.01)
 
 
-@pytest.mark.parametrize("gm, c1, c2", [(44e-6, 5e-12, 2.5e-12), (11e-6, 5e-12, 2.5e-12),
-                                        (22e-6, 10e-12, 5e-12), (22e-6, 2.5e-12, 5e-12)])
+@pytest.mark.parametrize("gm, c1, c2", [(66e-6, 7.5e-12, 3.75e-12), (16.5e-6, 7.5e-12, 3.75e-12),
+                                        (33e-6, 15e-12, 7.5e-12), (33e-6, 3.75e-12, 7.5e-12)])
 def test_biquad_slips_move_the_cutoff(gm, c1, c2):
     assert abs(biquad_cutoff(gm, c1, c2) / 1e6 - 1.0) > 0.05
 
@@ -172,9 +172,9 @@ def test_solver_rejects_missing_or_bad_fit(tmp_path):
 def test_solver_report_meets_nominal_gm(tmp_path):
     fits = {name: {"width": w, "length": l, "k_n": 40e-6 * w / l * 9 / 3.5, "vt": 0.6, "theta": 0.1}
             for name, (w, l) in DEVICES.items()}
-    figures = report(fits, 18e-6)
-    assert figures["gm0_us"] == pytest.approx(22.0, rel=1e-5)
-    assert figures["quad_w_um"] == pytest.approx(3.5 * 55 / 40, rel=0.05)
+    figures = report(fits, 27e-6)
+    assert figures["gm0_us"] == pytest.approx(33.0, rel=1e-5)
+    assert figures["quad_w_um"] == pytest.approx(3.5 * 82.5 / 40, rel=0.05)
     assert figures["gm_dev_pct_mid"] < figures["gm_dev_pct_mid_plain"]
     assert 0 < figures["beta"] < 20
 
