@@ -44,7 +44,7 @@ XM6B s4 vc vs vss sky130_fd_pr__nfet_01v8 w=6 l=1.6 ad=1.74 as=1.74 pd=12.58 ps=
 XM7   vc vc vs  vss sky130_fd_pr__nfet_01v8 w=4.5  l=4 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XM7PA vc pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.73 l=9 ad=1.08 as=1.08 pd=8.04 ps=8.04
 XM7PB vc pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.73 l=9 ad=1.08 as=1.08 pd=8.04 ps=8.04
-*   beta = 1.8 uA / 27.5 uA. M7 is wide, so it sits near weak inversion and
+*   beta = 1.8 uA / 28.75 uA. M7 is wide, so it sits near weak inversion and
 *   M5/M6 get little gate drive. The higher resistance keeps Gm flatter at
 *   ss, -40 C, where the offset pair runs short of range at large V_B.
 
@@ -77,9 +77,9 @@ XMTS vs ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08
 XMTT vs ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 XMTU vs ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 XMTV vs ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
-*   27.5 uA from the 7.5 uA ibias, so the offset pair keeps range at the
-*   large V_B of ss, -40 C. 22 units rather than 22.5 keep the tail 2%
-*   short of the scaled 18.75 uA, on the side of lower noise.
+XMTW vs ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
+*   28.75 uA from the 7.5 uA ibias, so the offset pair keeps range at the
+*   large V_B of ss, -40 C. 23 units follow Cs, which grew 1.54 times.
 XMN2A pb ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 XMN2B pb ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 XMN2C pb ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08

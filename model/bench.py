@@ -56,7 +56,7 @@ def sweeps(path):
 
 # Devices whose matching the model uses, with the number of parallel halves
 MATCHED = {"comparator": ("strongarm", "xinput_p", 1), "quad": ("gm_cell", "XM1A", 3),
-           "follower": ("level_shifter", "XMC", 1), "diode": ("level_shifter", "XMDA", 2),
+           "follower": ("level_shifter", "XMCA", 2), "diode": ("level_shifter", "XMDA", 2),
            "ota": ("integrator", "XM1", 1)}
 
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 K_N = 82.5e-6          # A/V2, each quad device (three units)
 THETA = 0.2            # 1/V
-TAIL = 27.5e-6         # A
+TAIL = 28.75e-6        # A
 TRIODE = 8.7e3         # ohm, M5 and M6 at their bias
 VOV7 = 0.15            # V
 DAC_STEP = 6.9e-3      # V, 0.1 uA into 69 kohm
