@@ -7,20 +7,22 @@
 * ----------------------------------------------------------------------------
 * Sampling switches, phi1
 * ----------------------------------------------------------------------------
-* PMOS about 1 kOhm at 1.35 V and ss, -40 C, so the sample settles within
+* PMOS about 0.7 kOhm at 1.35 V and ss, -40 C, so the sample settles within
 * phi1 together with the follower. The NMOS mainly balances the injection.
-XPS1P refp phi1b topp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XNS1P refp phi1  topp vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XPS1N refn phi1b topn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XNS1N refn phi1  topn vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XPS1P refp phi1b topp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XNS1P refp phi1  topp vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+XPS1N refn phi1b topn vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XNS1N refn phi1  topn vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
 
 * ----------------------------------------------------------------------------
 * Dump switches, phi2
 * ----------------------------------------------------------------------------
-XPS2P topp phi2b sump vdd sky130_fd_pr__pfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNS2P topp phi2  sump vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XPS2N topn phi2b sumn vdd sky130_fd_pr__pfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNS2N topn phi2  sumn vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XPS2P topp phi2b sump vdd sky130_fd_pr__pfet_01v8 w=9  l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XNS2P topp phi2  sump vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+XPS2N topn phi2b sumn vdd sky130_fd_pr__pfet_01v8 w=9  l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XNS2N topn phi2  sumn vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+*   1.5 times wider with Cs. At the old widths the larger Cs left 0.7 mV
+*   on the top plates after the dump at ss, -40 C, 0.9% of the packet.
 
 * ----------------------------------------------------------------------------
 * Cs, 19 MIM units of 0.4 pF and a MOS share per side
