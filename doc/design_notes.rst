@@ -733,6 +733,110 @@ ff, and the second core adds 10.0 uA of supply current at tt.
 The stretch of 0.1 %/C is met at ss_cold only, because A, about half of
 Gm, keeps the slope that the main core gives the tails.
 
+2.41 Output noise over the stretch row
+--------------------------------------
+
+The output noise was 181.0 uVrms at 27 C and 180.7 uVrms at 85 C (tt,
+clean-clone CI run of commit 0cbd7cf) against the 150 uVrms stretch row. A
+per-device ``.noise`` breakdown of the filter at 85 C (plain deck, schematic
+core, code 33) put 72% of the noise power in the cells and 28% in the level
+shifters, and under 0.1% in the CMFBs and the bias. C, Gm and Cs were
+therefore scaled together, cells and shifters alike, by about
+(180.7 / 147)^2 = 1.51, for 147 uVrms with 2% of noise margin.
+
+The units set the scale. Each quad device is now three 1.75/8 units
+instead of two (K_N of 82.5 uA/V2), and the cell's bias diode, the load
+diode's sink and the tail are 6, 6 and 23 units of 1.25/4 fed with 7.5 uA
+(bias outputs ib2 to ib5 and ib8, 18/4 instead of 12/4). The tail of 23
+units (28.75 uA) follows Cs, which grew 1.54 times. The loads, the load
+diode and the cascodes grew 1.5 times in their own model bins. M5/M6
+became two 6/1.6 devices a side and M7P two 3.73/9, because a single
+device of 1.5 times the width falls in the next bin. The trim devices MK
+went from 2/4 to 3/4, which is the bin of their CMFB diode XMCD (4/4), so
+the CMFB's ratio now gives 1.65 uA a cell at its old 2.2 uA balance.
+
+The shifters were first scaled by 1.5, but no split of the diode (8/1.5)
+and the sink (6/4.7) stays in the replica's model bins, and V_B fell 3.95%
+under the DAC's I R (``dac`` at tt, row dac_vb_error). Every shifter device
+is now two copies of the replica's, V_B is 0.27% over I R, and the
+shifters draw 16 uA each instead of 8 uA.
+
+C1 and C2 were sized from the new bench ``node_capacitance``, which drives
+the n1 pair and the n2 pair of the biquad and of a bare extracted gm_core
+at code 32 and reads the susceptance. The core gives the non-MIM part and
+the biquad less the core gives the MIM built. The ADC input counts into
+n2. The figures at tt are listed in the following table, in pF per side,
+before (12 and 4 units, the bench on commit 0034ef3) and after (19 and 7
+units).
+
+==================  ================  ================
+Node                before            after
+==================  ================  ================
+C1 total            5.276             8.182
+C1 non-MIM          0.477 (9.0%)      0.584 (7.1%)
+C2 total            2.803             4.223
+C2 non-MIM          1.204 (42.9%)     1.423 (33.7%)
+MOS share of Cs     26.0%             20.4%
+==================  ================  ================
+
+C1 is 19 units and C2 7 units, so C1 / C2 is 1.94 (1.88 before) and
+sqrt(C1 C2) grew 1.53 times. The ADC input does not scale, so C2 holds 7
+units where the scale alone gives 6. Cs is 19 MIM units and a MOS share of
+two 8.73/16 devices a side, 1.94 pF or 20.4% of Cs, with no surplus. The
+old share of 29% was about 3 points above what C1 and C2 asked for. The
+MIM count of Cs was chosen with C1's for the cutoff: Cs / sqrt(C1 C2),
+with the Q that C1 and C2 give, is within 0.4% of its old value less the
+1% by which the old cutoff sat high. ``integrator_cal`` measures the Cs
+built at 9.541 pF at tt.
+
+The calibration path followed. Ch is 8 units (3.2 pF), so the integrator's
+swing per packet stays as it was. The Cs bottom-plate followers are 60/0.5
+at 37.5 uA, and the sampling and dump switches are 1.5 times wider. With
+the old switches the dump left 0.67 mV on the top plates at ss_cold, and
+the packet error there was -0.83% against at most 0.5%. The calibration
+path draws 138 uA at tt (``integrator_cal``), against 108 uA before, and
+its own current did not need a cut.
+
+The figures before and after are listed in the following table, for tt,
+ss_cold and ff_hot where three are given. The figures before are those of
+the clean-clone CI run of commit 0cbd7cf, of notes 2.34 and 2.39, and of
+``integrator_cal`` at tt on commit 0034ef3 (offset shift). The
+figures after come from ``signoff sim`` of each bench with ``--samples 0``
+on the extracted core, and ``whole`` ran before the switches of Cs were
+widened.
+
+=======================================  ===================  ===================
+Figure                                   before               after
+=======================================  ===================  ===================
+trimmed, code (tt, ss_cold, ff_hot)      33, 44, 24           36, 48, 25
+trimmed, cutoff in MHz                   1.0100, 1.0101,      1.0276, 1.0226,
+                                         1.0238               1.0098
+trimmed, Gm deviation in %               0.30, 7.32, 1.31     0.78, 8.69, 1.39
+trimmed, noise at 27 C and 85 C, uVrms   181.0, 180.7         138.5, 140.5
+trimmed, held drift at tt in %/C         0.171                0.142
+whole, supply current at tt in uA        456.5                631.6
+whole, HD3 at tt in dBc                  -86.7                -95.9
+whole, code B less code C at tt          3                    2
+gm_cell, Gm deviation in %               0.20, 5.89, 0.69     0.20, 5.86, 0.17
+gm_cell, saturation margin in mV         178.9, 141.2, 227.0  178.7, 141.0, 227.0
+integrator_cal, packet error in %        0.27, 0.09, 0.31     0.09, -0.10, 0.19
+integrator_cal, offset shift at tt in %  0.29                 0.27
+dac, V_B against I R in %                0.27, 0.83, 0.07     0.27, 0.96, 0.05
+master_slave, Gm ratio in %              -0.05, -0.07, -0.04  -0.08, -0.11, -0.06
+master_slave, master common mode in V    1.311, 1.285, 1.379  1.268, 1.246, 1.336
+=======================================  ===================  ===================
+
+The supply current rose by 175 uA in the calibration window, and the
+filtering window draws 451.9 uA. The noise fell by more than the square
+root of the scale. The selected code rose by three at tt and by four at
+ss_cold, where the Gm deviation of the extracted core rose from 7.32% to
+8.69%. The cutoff at tt sits 2.8% high at code 36. The run before the
+switches were widened selected code 35 and 1.0077 MHz there, with a packet
+error of -0.17% against 0.09% after. The drawn core is 719 um
+wide (585 um before), with 16 tail units in the quad rows on both sides of
+the common-centroid array, and the core configuration passes DRC, LVS and
+``core_gm``, whose worst Gm deviation is 7.60% (ss_cold).
+
 3. Cutoff budget
 ================
 
