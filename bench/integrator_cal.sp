@@ -37,10 +37,10 @@ integrator, SC reference and master stand-in through one calibration bit
 * Its Gm is fclk Cs (1 + gm_error), with Cs from the PDK's own MIM values.
 * The legs give it the output conductance of a unit cell, 1.6% of Gm (the
 * worst corner of the gm_cell bench).
-* Cs is 19 MIM units and a MOS share of about 1.94 pF. Each run measures the
+* Cs is 21 MIM units and a MOS share of about 1.03 pF. Each run measures the
 * MOS share at its last point, so the packet is judged against the Cs built.
-.param cs_mim      = {19*sw_cap_mim_ca*(13.99 + sw_cap_mim_dw*1e6)**2}
-.param cs_side     = {cs_mim + 1.94p}
+.param cs_mim      = {21*sw_cap_mim_ca*(13.99 + sw_cap_mim_dw*1e6)**2}
+.param cs_side     = {cs_mim + 1.03p}
 .param g_master    = {cs_side/period/2*(1 + gm_error)}
 .param i_master    = {g_master*vref}
 .param master_loss = 0.016

@@ -1,5 +1,5 @@
 * ============================================================================
-* sc_reference.sp   switched-capacitor reference resistor, Cs = 9.5 pF per side
+* sc_reference.sp   switched-capacitor reference resistor, Cs = 9.4 pF per side
 * ============================================================================
 
 .subckt sc_reference refp refn sump sumn phi1 phi1b phi2 phi2b vcm nbias vdd vss
@@ -25,7 +25,7 @@ XNS2N topn phi2  sumn vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd
 *   on the top plates after the dump at ss, -40 C, 0.9% of the packet.
 
 * ----------------------------------------------------------------------------
-* Cs, 19 MIM units of 0.4 pF and a MOS share per side
+* Cs, 21 MIM units of 0.4 pF and a MOS share per side
 * ----------------------------------------------------------------------------
 * Any share of Cs added later must also sit between top and bottom plate. A
 * share to vss would see the summing-node residual that the followers remove.
@@ -48,6 +48,8 @@ XCp16 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCp17 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCp18 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCp19 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp20 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCp21 topp botp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 XCn01 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCn02 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
@@ -68,22 +70,23 @@ XCn16 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCn17 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCn18 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XCn19 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn20 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCn21 topn botn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 * MOS share of Cs
-* Matches the non-MIM share of C1 and C2 (ADC input, gates, drains and
-* extracted wiring), which the MIM corner does not move, so Cs / sqrt(C1 C2)
-* holds over the MIM corner. The share is the mean of the two nodes'
-* non-MIM fractions that the node_capacitance testbench measures, 20.3% of
-* Cs or about 1.94 pF at tt. The gate sits on the top plate and the channel
-* on the bottom plate, in an isolated p-well like the followers.
+* The MIM corner moves the filter's cutoff by 0.91 of its move in one MIM
+* unit, more than the MIM share of sqrt(C1 C2), because C2 holds the ADC
+* input and C1 does not, so the MIM corner also moves Q. Cs keeps the same
+* MIM fraction, 21 units and one MOS device of about 1.03 pF (11%), so the
+* MIM corner cancels in the trimmed cutoff. The gate sits on the top plate
+* and the channel on the bottom plate, in an isolated p-well like the
+* followers.
 * The gate overlap onto source and drain scales with W and lies outside the
-* intrinsic gate capacitance the share is sized by, so the devices are long
-* and narrow (about 9 fF of overlap per side), and the channel RC stays
+* intrinsic gate capacitance the share is sized by, so the device is long
+* and narrow (about 5 fF of overlap per side), and the channel RC stays
 * under 5 ns down to the lowest gate bias of 0.52 V (ff, 85 C).
-XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=8.73 l=16 ad=2.53 as=2.53 pd=18.04 ps=18.04
-XMCp2 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=8.73 l=16 ad=2.53 as=2.53 pd=18.04 ps=18.04
-XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.73 l=16 ad=2.53 as=2.53 pd=18.04 ps=18.04
-XMCn2 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=8.73 l=16 ad=2.53 as=2.53 pd=18.04 ps=18.04
+XMCp1 botp topp botp botp sky130_fd_pr__nfet_01v8_lvt w=9.27 l=16 ad=2.69 as=2.69 pd=19.12 ps=19.12
+XMCn1 botn topn botn botn sky130_fd_pr__nfet_01v8_lvt w=9.27 l=16 ad=2.69 as=2.69 pd=19.12 ps=19.12
 
 * ----------------------------------------------------------------------------
 * Bottom-plate followers

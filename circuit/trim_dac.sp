@@ -1,7 +1,7 @@
 * ============================================================================
 * trim_dac.sp   6-bit V_B current DAC with the shifter replica
 * ============================================================================
-* V_B = (8.5 + code) I_u R_vb across XRVB. The replica loop forces the replica
+* V_B = (17.5 + code) I_u R_vb across XRVB. The replica loop forces the replica
 * shifter to copy it and hands its currents to every shifter through pg/ns.
 * half = 1 removes the half unit, so a search rounds the code.
 * The loop closes outside, pgo to pg, so a testbench can open it.
@@ -21,12 +21,12 @@ XUH2 mh ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 *   two 1/4 units in series, the model bin of the bits. A w=0.5 device
 *   carried 0.53 to 0.64 of a unit over the corners.
 
-* base, eight units always on
+* base, seventeen units always on
 * One code moved the cutoff 2.36% at ff_hot (code 24), where Gm follows V_B
-* most steeply, so the unit is 0.78 of its old I R and the base keeps the
-* range. The crossings at ff, -40 C and ss, 85 C then select about 6 codes
+* most steeply, so the unit is 0.73 of its first I R and the base keeps the
+* range. The crossings at ff, -40 C and ss, 85 C then sit about 5 codes
 * from either end.
-XSB vbn vdd db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB vbn vdd db vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUB0 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB1 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB2 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,6 +35,15 @@ XUB4 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XUB5 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB6 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB7 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB8 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB9 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB10 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB11 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB12 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB13 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB14 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB15 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUB16 db ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * binary bits
 XS0 vbn c0 d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,13 +123,13 @@ XU5_31 d5  ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 
 * buffer bleed
 XMBL vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58
-*   4 uA past the resistor, so the buffer's output device carries 4.9 to
-*   11.2 uA over the codes. With the DAC current alone its loop peaked by
+*   4 uA past the resistor, so the buffer's output device carries 5.8 to
+*   12.1 uA over the codes. With the DAC current alone its loop peaked by
 *   11 dB at code 9.
 
 * V_B resistor
-XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=167.1
-*   54 kOhm: V_B = 0.22 V at code 32, 5.4 mV a step
+XRVB vbp vbn vss sky130_fd_pr__res_high_po w=1 l=156.4
+*   50 kOhm: V_B = 0.25 V at code 32, 5.0 mV a step
 
 * vcm buffer
 * vbp follows vcm and sources the DAC current, so the replica follower works
