@@ -156,8 +156,8 @@ foreach error 0 0.008 -0.008
   meas tran charge_p    integ i(vcsp) from=$&cycle to=$&dumped
   meas tran charge_n    integ i(vcsn) from=$&cycle to=$&dumped
   meas tran idd_avg     avg i(vintsup) from=$&release to=$&strobe
-  let mos_p = @m.xref.xmcp1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xref.xmcp2.msky130_fd_pr__nfet_01v8_lvt[cgg]
-  let mos_n = @m.xref.xmcn1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xref.xmcn2.msky130_fd_pr__nfet_01v8_lvt[cgg]
+  let mos_p = @m.xref.xmcp1.msky130_fd_pr__nfet_01v8_lvt[cgg]
+  let mos_n = @m.xref.xmcn1.msky130_fd_pr__nfet_01v8_lvt[cgg]
   let cs_built = cs_mim + (mos_p + mos_n)/2
   let cs_charge = (charge_p - charge_n)/cs_built
   let master_rel = master_dev/(2*r_master*i_master*(1 + $error))
