@@ -837,6 +837,89 @@ wide (585 um before), with 16 tail units in the quad rows on both sides of
 the common-centroid array, and the core configuration passes DRC, LVS and
 ``core_gm``, whose worst Gm deviation is 7.60% (ss_cold).
 
+2.42 One code moved the cutoff 2.4% at ff_hot
+---------------------------------------------
+
+The cutoff moved by one code at the selected code was read from plain AC
+runs of the trimmed filter at the next code (run folders of ``signoff sim``
+of ``trimmed`` on commit 0034ef3, schematic with the extracted core). It was
+1.86% at tt (code 33), 1.33% at ss_cold (code 44) and 2.36% at ff_hot (code
+24), 1.36% at ss, 85 C (code 51) and 1.38% at ff, 1.9 V, -40 C (code 11).
+The step does not follow 1/(code + 0.5) with one slope. Gm follows V_B with
+a slope of about 0.15 at low V_B and -40 C, and of 0.6 to 0.8 at mid codes
+and 85 C, so the largest step sits at mid codes and high temperature, not at
+the lowest code. The DAC's unit was first set to 0.78 of its old I R with
+a base of eight units (commit 304010f), which gave 1.86% at ff_hot before
+the scale of note 2.41 and 2.09% after it (``signoff sim`` of ``trimmed``
+on commit 366def5), where the scaled cell's Gm follows V_B more steeply and
+the crossing at ss, 85 C selected code 62 of 63. The unit is now 0.73 of its
+old I R (the V_B resistor from 69 to 50 kOhm) on a base of 17 units always
+on, so V_B = (17.5 + code) I_u R and the code range spans 4.6 to 1 in V_B.
+On commit de835d0, one code moves the cutoff 1.45% at tt (code 31), 1.02%
+at ss_cold (code 48) and 1.88% at ff_hot (code 17), and the crossings at
+ss, 85 C and ff, 1.9 V, -40 C select codes 58 and 5 with steps of 0.78% and
+1.54% (``signoff sim`` of ``trimmed``, extracted core).
+
+A finer unit cannot be bought with this 6-bit code. The range from the
+crossing at ff, 1.9 V, -40 C to the one at ss, 85 C is 4.5 to 1 in V_B, and
+with four codes kept at each end a linear DAC with a base leaves at most 55
+codes for it. The replica's sink keeps only 29 mV above its saturation
+voltage at ff_hot and code 32 (``dac``), so the top of the range cannot
+rise much either. A seventh bit would halve the step at the cost of one
+more bit of the search, 3 us of the 25 us calibration.
+
+2.43 The half unit sat in another model bin
+-------------------------------------------
+
+The DAC's half unit, which a search removes so that the code is rounded,
+was one w=0.5 device and carried 0.53 to 0.64 of a unit over the corners.
+It is now two 1/4 units in series, in the bits' model bin, and carries
+0.490, 0.499 and 0.481 of a unit at tt, ss_cold and ff_hot (plain deck of
+the DAC at codes 32 and 33 with the half on and off, ``signoff sim`` at each
+corner on the working tree of commit 0034ef3).
+
+2.44 A retune's wake-up kicked the running filter's bias lines
+--------------------------------------------------------------
+
+With the DAC's unit at 0.78 of its old I R, the V_B move at a retune was
+0.108 DAC steps at ss_cold against at most 0.1 (row retune_vb_move,
+``signoff sim`` of ``whole`` on commit 304010f). A probe of the same run
+cut at 46.5 us showed where it came from. At the first clock edges after the
+calibration path wakes, the Cs followers' gate selection pulls vcm down by
+up to 15.6 mV for tens of ns, the master's cascodes lift vcasn by 11 mV
+within a nanosecond and by 20 mV for microseconds, and ns moves by 0.75 mV.
+G1's V_B followed each edge by 0.15 to 0.34 mV. The held gate pgf moved
+by 0.33 mV, but only as a slow drift. The filter now takes vcasn, vcm and ns
+through low-passes of its own (300 um of 0.35 um high-resistance poly and
+2 to 4 pF of MIM each, 0.55 to 1.1 us) inside the biquad. Only gates hang on
+these lines, so no DC error arises. 4 of the 6 pF on vcasn moved from the
+bias to the filter's side. In the next run the move was 0.198 mV, 0.062
+steps, the glitch after hold fell from 0.20 to 0.012 mV, and the trimmed
+figures at tt did not move (``signoff sim`` of ``whole`` at ss_cold and of
+``trimmed`` at tt on commit 028f4df's circuits).
+
+2.45 The MIM corner moves Q as well as f0
+-----------------------------------------
+
+After the scale the trimmed cutoff was 1.0221, 1.0156 and 1.0241 MHz at tt,
+ss_cold and ff_hot (codes 38, 53 and 25) with the MOS share of Cs at the
+mean non-MIM fraction of C1 and C2 (20.3%). The filter alone was run at
+its code with the PDK's MIM corner changed from nominal to low and to high
+(plain AC from the run folder of ``signoff sim`` of ``trimmed`` at tt on
+commit 366def5, model files swapped in the corner header). One MIM unit
+measured 0.3511, 0.3999 and 0.4519 pF, and the cutoff 1.1502, 1.0221 and
+0.9141 MHz, so the cutoff moves by 0.909 and 0.913 of the MIM unit's move.
+That is more than the MIM share of sqrt(C1 C2), about 0.85, because C2
+holds the ADC input and C1 does not: C1 moves further than C2, so Q and
+with it the -3 dB point move in the same direction as f0. Cs therefore
+keeps the MIM fraction that the cutoff shows, not the nodes' capacitance
+fractions: 21 MIM units and one 9.27/16 MOS device of about 1.03 pF per
+side (89% MIM), where it was 19 units and 1.94 pF (80%). The total Cs fell
+from 9.54 to 9.43 pF at tt, which also takes out the common part of about
+1.2% that the old share had left in the trimmed cutoff at all three
+corners.
+
+
 3. Cutoff budget
 ================
 
