@@ -9,6 +9,15 @@ Claritytune Crossings Record
 1. Runs
 =======
 
+Four crossings are now rows of the filter's own configuration, run by
+every ``signoff run`` through the rows' ``at`` setting: ss at 85 C and ff at
+-40 C, reached from ss_cold and ff_hot, and tt at 1.7 V and 1.9 V. At each
+the trimmed cutoff must lie within 4.5% of 1 MHz, the selected code at
+least 4 codes from either end of its range, and one code must move the
+cutoff by at most 2%. Their figures are in the Claritytune Datasheet,
+section 9. The records below are older and were not run again on the
+present DAC, Cs and scale.
+
 ``make crossings`` runs each block's shortest bench and the trimmed filter
 at six crossings of the specification's ranges, defined in
 ``bench/crossings.toml``. The figures below come from one ``make

@@ -359,9 +359,8 @@ and M6 held off stayed under 4.3%.
 With every row of the specification met, the product was reviewed as a
 user meets it, and the plan for the work beyond the specification was
 reviewed again. The fifteen cases below are numbered as in the Claritytune
-Design Review. Findings 20, 26, 27, 29, 31 and 32 belong to later work
-(the margins of the cutoff, the scaling for the noise stretch and the
-fourth-order version) and are not yet covered.
+Design Review. Findings 27 and 32 belong to the fourth-order version and
+are not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -389,8 +388,16 @@ fourth-order version) and are not yet covered.
        the crossings, the DAC's half unit is a w=0.5 device, and mismatch
        runs at tt alone.
      - risks cutoff at crossings and in mismatch
-     - Later work on the margins of the cutoff.
-     - Not yet covered.
+     - Cs keeps the MIM fraction that the cutoff shows over the MIM corner
+       (Claritytune Design Notes, note 2.45), the half unit is two 1/4
+       units in series (note 2.43), and the DAC has a base of 17 units
+       under a finer unit (note 2.42).
+     - Rows cutoff_centred (0.98 to 1.02 MHz) and its stretch row at the
+       three corners, and the crossing rows at ss and 85 C, ff and -40 C
+       and tt at 1.7 and 1.9 V (cutoff within 4.5%, code at least 4 from
+       either end, code step at most 2%), all from ``trimmed``. Mismatch at
+       ss_cold and ff_hot in the Claritytune Mismatch Record
+       (``make mismatch-records``).
    * - 21
      - The locked Gm-deviation row was labelled extracted, but the
        trimmed testbench swept the schematic cell.
@@ -440,8 +447,11 @@ fourth-order version) and are not yet covered.
    * - 26
      - A non-MIM share of C2 under 15% cannot be reached within 650 uA.
      - blocks the centring plan
-     - Later work on the margins of the cutoff.
-     - Not yet covered.
+     - Cs keeps a MOS share, now sized by the cutoff's own move over the
+       MIM corner rather than by the nodes' non-MIM fractions, and the
+       filter was scaled by about 1.5 (note 2.41).
+     - Rows cutoff_centred and cutoff at ss_cold and ff_hot (high and low
+       passives), and rows noise, noise_stretch and supply_current.
    * - 27
      - The fourth-order version with unit capacitors misses 200 uVrms.
      - breaks the fourth-order rows
@@ -458,8 +468,13 @@ fourth-order version) and are not yet covered.
    * - 29
      - A cutoff row of 0.99 to 1.01 MHz cannot hold with the DAC's steps.
      - breaks the centring rows
-     - Later work on the margins of the cutoff.
-     - Not yet covered.
+     - The centred row is 0.98 to 1.02 MHz with 0.99 to 1.01 as a stretch
+       row. ``trimmed`` prints the cutoff step of one code at the selected
+       code. The runs showed the largest step at mid codes and 85 C (2.36%
+       at ff_hot), not at the lowest code, so the DAC's unit is 0.73 of its
+       first I R on a base of 17 units (note 2.42).
+     - Row code_step at the three corners and the crossing rows'
+       code-step rows.
    * - 30
      - The runs of the new work do not fit CI's 30 minutes.
      - costs time
@@ -475,8 +490,11 @@ fourth-order version) and are not yet covered.
      - The scale for the noise stretch leaves the noise over 150 uVrms
        and the current near 650 uA.
      - breaks the noise stretch
-     - Later work on the scale.
-     - Not yet covered.
+     - C, Gm and Cs scaled by about 1.5, the shifters with the cells, and
+       the Cs followers' current scaled only as far as Cs needs (note
+       2.41).
+     - Rows noise_stretch at 27 and 85 C and supply_current (``trimmed``
+       and ``whole`` at tt).
    * - 32
      - The 250 kHz band's current after done is over 450 uA at the scale
        first planned.
@@ -490,6 +508,7 @@ fourth-order version) and are not yet covered.
      - breaks the in-service claim at a corner of the range
      - The in-service budget takes the worst trimmed cutoff over the
        corners and crossings, and states the retune step where it is
-       smallest. The crossing rows belong to the later work on margins.
-     - The Claritytune Datasheet, section 8. The crossing rows are not yet
-       built.
+       smallest. Crossing rows hold the trimmed cutoff within 4.5%.
+     - Rows crossing_ss_hot_cutoff, crossing_ff_cold_cutoff and
+       crossing_tt_supply_cutoff (``trimmed`` through the rows' ``at``),
+       and the Claritytune Datasheet, section 8.
