@@ -125,12 +125,16 @@ meas tran vb_request find vb_filter at=$&tretune
 meas tran vb_high max vb_filter from=$&tretune to=$&tretuned
 meas tran vb_low min vb_filter from=$&tretune to=$&tretuned
 meas tran vb_final find vb_filter at=$&tcode
-let vb_move_mv = 1e3*max(abs(vb_high - vb_request), abs(vb_low - vb_request))
-print vb_move_mv
+* For the record only: these peaks also hold the tone's even-order residue
+* in the mean of the two shifters. The row's figure comes from the post
+* script, which takes each point against the same tone phase before the
+* request.
+let vb_peak_mv = 1e3*max(abs(vb_high - vb_request), abs(vb_low - vb_request))
+print vb_peak_mv
 if code_shift ne 0
-  let vb_step_mv = 1e3*abs(vb_final - vb_request)/abs(code_shift)
-  let vb_move_steps = vb_move_mv/vb_step_mv
-  print vb_step_mv vb_move_steps
+  let vb_peak_step_mv = 1e3*abs(vb_final - vb_request)/abs(code_shift)
+  let vb_peak_steps = vb_peak_mv/vb_peak_step_mv
+  print vb_peak_step_mv vb_peak_steps
 else
   echo "retune: B equals C, so the filter's V_B move has no step to be read in"
 end
@@ -162,6 +166,6 @@ print idd_ua
 
 wrdata tone.txt v(outp) v(outn) v(inp) v(inn)
 wrdata cal.txt v(xdut.xcal.intp) v(xdut.xcal.intn) v(xdut.xcal.cmp) v(xdut.xcal.strobe) v(done)
-wrdata retune.txt v(xdut.pgf) v(xdut.ns) v(xdut.hold) v(done) v(outp) v(outn) vb_filter
+wrdata retune.txt v(xdut.pgf) v(xdut.ns) v(xdut.hold) v(done) v(outp) v(outn) vb_filter v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 .endc
 .end

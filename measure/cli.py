@@ -26,6 +26,7 @@ kinds and figures:
   pm      complex loop gain T, positive real at low frequency     pm_deg, ugf_mhz
   settle  transient step                                          settle_us
   glitch  tone against itself one period earlier, after an edge   glitch_mv
+  retune  V_B move from a retune request to done, tone cancelled  vb_move_mv, vb_step_mv, vb_move_steps
 """
 
 
@@ -37,7 +38,8 @@ def build_parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m measure", description=DESCRIPTION, epilog=KINDS,
         formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("kind", choices=["f3db", "tone", "gm", "noise", "pm", "settle", "glitch"])
+    parser.add_argument("kind", choices=["f3db", "tone", "gm", "noise", "pm", "settle", "glitch",
+                                         "retune"])
     parser.add_argument("file", help="wrdata table (wr_singlescale, wr_vecnames)")
 
     signals = parser.add_argument_group("columns")
@@ -46,11 +48,14 @@ def build_parser():
     signals.add_argument("--in", dest="inp", help="input column; f3db and tone divide by it")
     signals.add_argument("--inn", help="column subtracted from --in")
     signals.add_argument("--vin", help="gm: input voltage column (default: the scale)")
-    signals.add_argument("--edge", help="glitch: logic column whose rising edge starts the window")
+    signals.add_argument("--edge", help="glitch: logic column whose rising edge starts the window; "
+                         "retune: done, whose rising edge ends it")
+    signals.add_argument("--bits", help="retune: comma-separated code bit columns, LSB first")
 
     values = parser.add_argument_group("values")
     values.add_argument("--freq", type=float, help="tone, glitch: tone frequency in Hz")
-    values.add_argument("--start", type=float, help="tone: skip before this time; settle: step time (s)")
+    values.add_argument("--start", type=float,
+                        help="tone: skip before this time; settle: step time; retune: request time (s)")
     values.add_argument("--stop", type=float, help="tone: end of the analysed periods (default: record end)")
     values.add_argument("--rise", type=int, default=1, help="glitch: which rising edge (default 1)")
     values.add_argument("--window", type=float, help="glitch: window after the edge (s)")
@@ -149,8 +154,20 @@ def run_glitch(table, args):
     return {"glitch_mv": figures.period_change(table.scale, signal, frequency, edge, window) * 1e3}
 
 
+def run_retune(table, args):
+    frequency = _require(args.freq, "--freq")
+    start = _require(args.start, "--start")
+    done = table.real(_require(args.edge, "--edge"))
+    bits = [table.real(name) for name in _require(args.bits, "--bits").split(",")]
+    codes = sum((bit > 0.5 * np.max(bit)).astype(int) << index for index, bit in enumerate(bits))
+    signal = _real(_output(table, args), "output")
+    move, step = figures.retune_move(table.scale, signal, done, codes, frequency, start, args.rise)
+    return {"vb_move_mv": move * 1e3, "vb_step_mv": step * 1e3, "vb_move_steps": move / step}
+
+
 RUNNERS = {"f3db": run_f3db, "tone": run_tone, "gm": run_gm,
-           "noise": run_noise, "pm": run_pm, "settle": run_settle, "glitch": run_glitch}
+           "noise": run_noise, "pm": run_pm, "settle": run_settle, "glitch": run_glitch,
+           "retune": run_retune}
 
 
 def main(argv=None):

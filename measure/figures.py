@@ -155,6 +155,45 @@ def period_change(time, signal, frequency, start, window):
     return float(np.max(np.abs(signal[inside] - earlier)))
 
 
+def phase_referenced(time, signal, frequency, start, at):
+    """Signal at each time in at, less its value at the same phase of the
+    tone in the last period before start."""
+    period = 1.0 / frequency
+    at = np.asarray(at, dtype=float)
+    periods = np.maximum(np.ceil((at - start) / period - 1e-9), 1.0)
+    earlier = at - periods * period
+    if np.min(earlier) < time[0]:
+        raise MeasureError("retune: a reference period before the request is not inside the record")
+    return np.interp(at, time, signal) - np.interp(earlier, time, signal)
+
+
+def retune_move(time, signal, done, codes, frequency, start, rise):
+    """Largest move of the signal from the retune request at start to the
+    rise-th rising edge of done, and one code step read from the move from
+    the code before the request to the code at the end of the record. Each
+    value is taken against the same phase of the tone in the last period
+    before the request, so the tone's residue in the signal cancels."""
+    if frequency <= 0:
+        raise MeasureError("retune: frequency must be positive")
+    end = rising_edge(time, done, rise)
+    _, codes = _transient(time, codes, "retune")
+    time, signal = _transient(time, signal, "retune")
+    if not start < end <= time[-1]:
+        raise MeasureError(f"retune: done's rising edge {rise} at {end:g} s is not after {start:g} s")
+
+    inside = (time >= start) & (time <= end)
+    move = float(np.max(np.abs(phase_referenced(time, signal, frequency, start, time[inside]))))
+
+    before = int(codes[min(np.searchsorted(time, start - 0.5e-6), len(time) - 1)])
+    after = int(codes[-1])
+    if before == after:
+        raise MeasureError("retune: the code before the request equals the code after it")
+    final = time[-1] - 0.5e-6
+    shift = float(phase_referenced(time, signal, frequency, start, [final])[0])
+    step = abs(shift) / abs(before - after)
+    return move, step
+
+
 # ----------------------------------------------------------------------------
 # Transconductor linearity
 # ----------------------------------------------------------------------------

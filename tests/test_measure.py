@@ -19,6 +19,7 @@ from measure import (
     phase_margin,
     read_wrdata,
     read_wrdata_blocks,
+    retune_move,
     rising_edge,
     settling_time,
     tone_analysis,
@@ -531,3 +532,36 @@ def test_appended_tables_refuse_bad_files(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
         read_wrdata_blocks(path)
+
+
+# ----------------------------------------------------------------------------
+# Retune move
+# ----------------------------------------------------------------------------
+
+def _retune_record(move):
+    time = np.linspace(0.0, 100e-6, 20001)
+    tone = 0.5e-3 * np.cos(2 * np.pi * 2e5 * time)
+    codes = np.where(time < 70e-6, 20, 18)
+    level = 0.1 + 2e-3 * (codes - 18)
+    kick = move * ((time > 46e-6) & (time < 47e-6))
+    done = (((time > 2e-6) & (time < 40e-6)) | (time > 70e-6)).astype(float)
+    return time, level + tone + kick, done, codes
+
+
+def test_retune_move_cancels_the_tone():
+    time, signal, done, codes = _retune_record(0.0)
+    move, step = retune_move(time, signal, done, codes, 1e5, 40e-6, 2)
+    assert move < 1e-6
+    assert step == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_retune_move_finds_a_kick():
+    time, signal, done, codes = _retune_record(0.3e-3)
+    move, _ = retune_move(time, signal, done, codes, 1e5, 40e-6, 2)
+    assert move == pytest.approx(0.3e-3, rel=1e-2)
+
+
+def test_retune_move_without_a_code_change_fails():
+    time, signal, done, _ = _retune_record(0.0)
+    with pytest.raises(MeasureError):
+        retune_move(time, signal, done, np.full(time.size, 20), 1e5, 40e-6, 2)
