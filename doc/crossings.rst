@@ -16,7 +16,11 @@ the trimmed cutoff must lie within 4.5% of 1 MHz, the selected code at
 least 4 codes from either end of its range, and one code must move the
 cutoff by at most 2%. Their figures are in the Claritytune Datasheet,
 section 9. The records below are older and were not run again on the
-present DAC, Cs and scale.
+present DAC, Cs and scale. The Claritytune Function Record of commit
+91d2861 lists all four crossings as failed with no figure: each run of
+``whole`` ran at the lowest priority beside a clean-clone CI run and was
+stopped by signoff's 60-minute limit before it printed anything. The
+function at those crossings was therefore not shown in that run.
 
 ``make crossings`` runs each block's shortest bench and the trimmed filter
 at six crossings of the specification's ranges, defined in

@@ -920,6 +920,33 @@ from 9.54 to 9.43 pF at tt, which also takes out the common part of about
 corners.
 
 
+2.46 The retune's V_B move read the tone
+----------------------------------------
+
+The clean-clone run of commit c70d655 gave a V_B move of 0.121 DAC steps at
+ff_hot against at most 0.1 (row retune_vb_move). The waveform showed G1's
+V_B, read as the mean of its two shifters, swinging by about 0.9 mV peak
+to peak at twice the tone's frequency before the request as well: the two
+shifters' even-order residue does not cancel in the mean at ff_hot after
+the scale. The bench's post script now takes every point, and the move
+from code B to code C that sets one step, against the same tone phase in
+the last period before the request. On the same waveforms the move is
+0.033, 0.081 and 0.034 steps at tt, ss_cold and ff_hot, and the clean-clone
+run of commit d39fd63 gave the same figures.
+
+2.47 The model's HD3 lost the transistors' null
+-----------------------------------------------
+
+After the scale the transistor filter's HD3 is -102.0, -98.4 and
+-108.7 dBc at 200, 100 and 50 mVpp (``model`` at tt, clean-clone run of
+commit d39fd63), so 200 mVpp falls in a null, while the model, built on
+the cell's static Gm curve at the selected code (fit within 0.26 ppm),
+gives -88.3, -93.6 and -104.5 dBc. Row model_agreement misses its 3 dB at
+13.7 dB and is pending. The cell's static curve cannot show the null, so a
+nonlinearity that the filter adds and the cell testbench does not see,
+such as the outputs' swing against the cascodes and loads, is the likely
+cause. It was not run down in this work.
+
 3. Cutoff budget
 ================
 

@@ -48,38 +48,39 @@ change.
 ## 1. Results
 
 Every row of the specification and of the project is met at the sign-off
-corners and over the mismatch samples, and the pending list is empty. The
-stretch rows on noise and on the held-code drift are missed and gate
-nothing. The Claritytune Datasheet (doc/datasheet.md) lists each row with
-its least, typical and greatest figure, its source and its run, and the
-Claritytune Model (doc/model.rst) compares the model with the transistors.
-The main figures of the clean-clone `bash .ci/run` of commit 0cbd7cf, whose
-two `signoff run`s ended `SIGNOFF PASS`, are listed in the following table.
-The filter's four transconductors ran from the extracted core and every
-other block from its schematic.
+corners, at the crossings that have rows and over the mismatch samples,
+except the model's HD3 agreement (row model_agreement), which is on the
+pending list, so the filter's `signoff run` ends `SIGNOFF OPEN`. The
+stretch rows on the held-code drift and on the centred cutoff within 1% are
+missed at some corners and gate nothing. The Claritytune Datasheet
+(doc/datasheet.md) lists each row with its least, typical and greatest
+figure, its source and its run, and the Claritytune Model (doc/model.rst)
+compares the model with the transistors. The main figures of the
+clean-clone `bash .ci/run` of commit d39fd63 are listed in the following
+table. The filter's four transconductors ran from the extracted core and
+every other block from its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cutoff after trim | 0.95 to 1.05 MHz | 1.0100 (code 33) | 1.0101 (code 44) | 1.0238 (code 24) |
-| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9861 to 1.0359 (codes 30 to 35) | | |
-| Gm deviation over +/-150 mV, G1 of the extracted core at the selected code | at most 10% | 0.30% | 7.32% | 1.31% |
-| HD3, 100 kHz at 200 mVpp, after the retune | at most -40 dBc | -86.7 dBc | -61.1 dBc | -74.9 dBc |
-| output noise, 1 kHz to 1 MHz, .noise estimate | at most 200 uVrms | 181.0 (27 C), 180.7 (85 C) | | |
-| supply current | at most 650 uA | 456.5 uA | | |
+| cutoff after trim | 0.98 to 1.02 MHz (specification 0.95 to 1.05) | 1.0052 (code 31) | 1.0139 (code 48) | 1.0001 (code 17) |
+| cutoff moved by one code | at most 2% | 1.45% | 1.02% | 1.88% |
+| cutoff after trim, 10 mismatch samples at tt | 0.95 to 1.05 MHz | 0.9923 to 1.0209 (codes 29 to 34) | | |
+| crossings: ss at 85 C, ff at -40 C, tt at 1.7 V and 1.9 V | within 4.5%, code 4 from the ends, step at most 2% | 1.0024 (code 32, 1.41%) at 1.7 V, 1.0159 (code 31, 1.47%) at 1.9 V | 1.0122 at 85 C (code 58, 5 from the top, 0.78%) | 1.0103 at -40 C (code 5, 5 from the bottom, 1.54%) |
+| Gm deviation over +/-150 mV, G1 of the extracted core at the selected code | at most 10% | 0.54% | 8.51% | 1.41% |
+| HD3, 100 kHz at 200 mVpp, after the retune | at most -40 dBc | -102.9 dBc | -59.3 dBc | -73.9 dBc |
+| output noise, 1 kHz to 1 MHz, .noise estimate | at most 200 uVrms, stretch 150 | 142.7 (27 C), 144.2 (85 C) | | |
+| supply current | at most 650 uA | 633.1 uA | | |
 | calibration time, clock 5% fast | at most 25 us | 21.1 us | 21.1 us | 21.1 us |
-| filter's V_B move during a retune | at most 0.1 DAC step | 0.040 | 0.097 | 0.054 |
-| code B (clock 5% fast) less code C (retune at 4 MHz) | 1 to 6 codes | 3 | 4 | 2 |
-| held-code drift of the cutoff | at most 0.25 %/C | 0.171 | 0.098 | 0.197 |
-| hold switch opening step, droop in 1 ms | at most 0.1, 0.5 DAC step | 0.017, 0.001 | 0.021, 0.003 | 0.012, 0.009 |
-| model HD3 against transistors | within 3 dB | 0.38 dB (-88.64 against -88.26 dBc, code 34) | | |
-| output noise, stretch | at most 150 uVrms | 181.0 uVrms, missed | | |
-| held-code drift, stretch | at most 0.1 %/C | 0.171, missed | 0.098 | 0.197, missed |
+| filter's V_B move during a retune | at most 0.1 DAC step | 0.033 | 0.081 | 0.034 |
+| code B (clock 5% fast) less code C (retune at 4 MHz) | 1 to 6 codes | 4 | 5 | 2 |
+| held-code drift of the cutoff | at most 0.25 %/C | 0.147 | 0.078 | 0.171 |
+| model HD3 against transistors | within 3 dB | 13.7 dB (-88.3 against -102.0 dBc), pending | | |
 
 The drawn core passes Magic DRC, KLayout DRC and netgen LVS, and the
 planted layout fault is caught by LVS. The crossings of the specification's
 ranges are recorded in doc/crossings.rst.
 
-![Drawn gm_core, 585 x 99 um (written by layout/plot_gm_core.py from the GDS that layout/gm_core.py draws)](doc/gm_core_layout.png)
+![Drawn gm_core, 719 x 106 um (written by layout/plot_gm_core.py from the GDS that layout/gm_core.py draws)](doc/gm_core_layout.png)
 
 ### 1.1 Release runs
 
@@ -133,6 +134,8 @@ The commands below do the work on a fresh machine.
 | `make layout` | draws the core with Magic's device generator and `layout/gm_core.py` into `build/layout/gm_core.gds` |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on `signoff/claritytune.toml` and `signoff/claritytune_core.toml` |
 | `make crossings` | outside CI, runs the block benches and the trimmed filter at the crossings of `bench/crossings.toml` into `build/crossings/` |
+| `make mismatch-records` | outside CI, runs ten fixed-seed mismatch samples of the trimmed filter at ss_cold and ff_hot and writes the Claritytune Mismatch Record (doc/mismatch_record.rst) |
+| `make crossings-function` | outside CI, runs the whole circuit at four crossings and writes the Claritytune Function Record (doc/function_record.rst) |
 
 Other targets are `make gm-cell`, `make sizing`, `make logic-bench`,
 `make logic-reset`, `make flow`, `make layout-png`, `make offset-run`
@@ -180,17 +183,19 @@ codes) and held_drift (at most 0.25 %/C, stretch 0.1 %/C). The planted faults ar
 `core_dummy_gate_floating` (LVS of the core). The output noise is an estimate from `.noise` on the filter path
 with the clock stopped, because ngspice has no periodic noise analysis.
 
-One calibration transient at tt took 169 s of transient analysis (27,276
-time points) in `trimmed`, against 9 to 16 minutes for one calibration of
-the first cut. The clean-clone `bash .ci/run` of commit 0cbd7cf, which runs
-the two configurations at once, took 23 min 40 s of wall time and 139
-minutes of user CPU time on 8 cores. The rows of the filter's `signoff run`
-took 1348 s and those of the core's 504 s, side by side. The whole bench,
-which now calibrates twice (power-up and retune) and runs to 90 us, took
-876, 943 and 848 s of transient analysis at tt, ss_cold and ff_hot, against
-309 s at tt for the single calibration and 50 us before, so it adds about
-24 CPU-minutes over the three corners. The clean-clone run of commit
-f1e1f34, before the retune, took 18 min 3 s and 129 CPU-minutes.
+The clean-clone `bash .ci/run` of commit c70d655, which runs the two
+configurations at once and had the machine to itself, took 46 min 17 s of
+wall time and 286 minutes of user CPU time on 8 cores, against 23 min 40 s
+and 139 CPU-minutes for commit 0cbd7cf. That misses CI's aim of 30 minutes.
+The scale for the noise stretch made every transistor run slower, since
+the cells, their shifters and the master carry about 1.5 times the devices:
+`whole` took 1964, 1770 and 1908 s of transient analysis at tt, ss_cold and
+ff_hot against 876, 943 and 848 s, and it is the last bench to finish. The
+four crossings with rows add four runs of `trimmed`. The clean-clone run of
+commit d39fd63, which the figures of section 1 come from, shared the
+machine with the long records of the Claritytune Function and Mismatch
+Records, run at the lowest priority, so its wall time (46 min 11 s, 285 CPU-minutes) is not a
+measure of CI alone.
 
 ## 4. Repository
 
@@ -205,5 +210,5 @@ f1e1f34, before the retune, took 18 min 3 s and 129 CPU-minutes.
 | `measure/` | measurements used by the benches (f3dB, HD3, Gm deviation, noise, phase margin, settling) |
 | `sizing/` | nfet_01v8 fit and the bias-offset cell solver |
 | `tests/` | unit tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its figures with their generator, the model, design review findings, design notes and the crossings record |
+| `doc/` | the datasheet and its figures with their generator, the model, design review findings, design notes, and the crossings, mismatch, function and yield records with their generator |
 | `signoff/` | sign-off configurations, locked limits and the pending list |

@@ -23,10 +23,10 @@ while the filter keeps filtering, with its V_B held on a capacitor.
 - Retune in service on request, 23 us at 4 MHz, with the filter's V_B held
 - Maximally flat (Butterworth) second-order low-pass response, 0 dB DC gain
 - HD3 at or below -40 dBc for a 100 kHz tone of 200 mVpp differential
-- Output noise under 200 uVrms from 1 kHz to 1 MHz
+- Output noise of about 143 uVrms from 1 kHz to 1 MHz at tt
 - Calibration done 22 us after reset release with a 4 MHz clock
 - Under 650 uA from the supply
-- Drawn transconductor core of 585 x 99 um, DRC and LVS clean
+- Drawn transconductor core of 719 x 106 um, DRC and LVS clean
 
 With the code held, the cutoff drifts with temperature by the figure of
 section 8, so the system must request a retune after a temperature change.
@@ -147,32 +147,34 @@ What the filter sees during a retune is listed in the following table, from
 the whole-circuit testbench, which calibrates with the clock 5% fast from
 power-up (code B), returns the clock to 4 MHz and requests a retune
 (code C) with a 100 kHz tone of 200 mVpp running throughout. The
-figures come from the clean-clone `bash .ci/run` of commit 0cbd7cf (extracted
-core, every other block schematic). The V_B move is the largest move of
-G1's V_B from the request to the new done, in DAC steps read from the move
-from B to C. A glitch is the output's change against the same point one
-tone period earlier, in the 6 us after hold rises and in the 3 us after
-the new done.
+figures come from the clean-clone `bash .ci/run` of commit d39fd63
+(extracted core, every other block schematic). The V_B move is the largest
+move of G1's V_B from the request to the new done, and one DAC step is the
+move from B to C over their difference, both taken against the same phase
+of the tone in the last period before the request, so the tone's residue
+in the mean of the two shifters cancels. A glitch is the output's change
+against the same point one tone period earlier, in the 6 us after hold
+rises and in the 3 us after the new done.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code B, clock 5% fast | 36 | 48 | 26 |
-| code C, after the retune | 33 | 44 | 24 |
-| code of `trimmed` at 4 MHz | 33 | 44 | 24 |
+| code B, clock 5% fast | 35 | 53 | 19 |
+| code C, after the retune | 31 | 48 | 17 |
+| code of `trimmed` at 4 MHz | 31 | 48 | 17 |
 | request to done (us) | 23.0 | 23.0 | 23.0 |
-| V_B move before done (DAC steps) | 0.040 | 0.097 | 0.054 |
-| one DAC step in V_B (mV) | 7.03 | 4.09 | 11.04 |
-| glitch after hold rises (mV) | 0.20 | 0.20 | 0.27 |
-| glitch after the new done (mV) | 0.67 | 0.64 | 0.54 |
-| gain at 100 kHz before the retune (dB) | -0.158 | -0.136 | -0.169 |
-| gain at 100 kHz after the retune (dB) | -0.167 | -0.143 | -0.185 |
+| V_B move before done (DAC steps) | 0.033 | 0.081 | 0.034 |
+| one DAC step in V_B (mV) | 5.16 | 2.98 | 8.13 |
+| glitch after hold rises (mV) | 0.012 | 0.024 | 0.019 |
+| glitch after the new done (mV) | 0.72 | 0.62 | 0.46 |
+| gain at 100 kHz before the retune (dB) | -0.145 | -0.113 | -0.172 |
+| gain at 100 kHz after the retune (dB) | -0.152 | -0.118 | -0.182 |
 
 Code C equals the code that the trimmed testbench selects at the same
 corner with a 4 MHz clock, so the retune recovers the calibration that a
 power-up search at the nominal clock would give.
 
-Opening the hold switch steps pgf by at most 0.021 DAC step, and the held
-pgf droops by at most 0.009 DAC step in 1 ms with the DAC at either end of
+Opening the hold switch steps pgf by at most 0.019 DAC step, and the held
+pgf droops by at most 0.007 DAC step in 1 ms with the DAC at either end of
 its range (`pg_hold` at the three corners, schematic, same run). A clock
 that stops during a retune therefore leaves the filter on its old code for
 far longer than any stop that a system would allow.
@@ -186,26 +188,18 @@ three terms, listed in the following table.
 
 | Term | Sign-off corners | Crossings | Source |
 |---|---|---|---|
-| Calibration, worst trimmed cutoff | +2.4% (1.0238 MHz, ff_hot) | +4.8% (1.048 MHz, ff, 1.9 V, -40 C) | `trimmed`, extracted core; the Claritytune Crossings Record |
+| Calibration, worst trimmed cutoff | +1.4% (1.0139 MHz, ss_cold) | +1.6% (1.0159 MHz, tt, 1.9 V) | `trimmed`, extracted core |
 | Clock accuracy | 0.5% | 0.5% | stated in section 4 |
-| Held-code drift | 0.23 %/C | not run | `trimmed`, extracted core |
-| Temperature step left for 5% | 9 C | none | |
+| Held-code drift | 0.171 %/C | 0.168 %/C | `trimmed`, extracted core |
+| Temperature step left for 5% | 18 C | 17 C | |
 
-The drift is the largest |f_held - f_cal| / f_cal per degree over the step
-to the other end of the temperature range, with the code held. Over the
-three sign-off corners and the 27 C and 85 C runs at each, it is largest at
-ff, 1.9 V, for a search at 27 C held to -40 C (0.23 %/C), and smallest at
-ss_cold (0.10 %/C). A retune is therefore due after a temperature change of
-9 C, and sooner near the crossing of ff, 1.9 V and -40 C, where the
-calibration term alone was 4.8% in the last crossings run, which predates
-the retune work. There the budget is spent before any temperature step: a
-clock 0.5% fast puts the cutoff 5.3% high just after a retune. The figures
-at the sign-off corners come from the clean-clone run of commit 0cbd7cf,
-except the drift of 0.23 %/C at ff for a search at 27 C, which comes from
-`signoff sim signoff/claritytune.toml trimmed --corner ff_hot` on the
-circuits of commit 022edb2 (its extra run at 27 C). In the clean-clone run
-the drift is 0.171, 0.098 and 0.197 %/C at tt, ss_cold and ff_hot and
-0.136 %/C at tt and 85 C.
+The crossings are ss at 85 C, ff at -40 C and tt at 1.7 V and 1.9 V, which
+the crossing rows of section 9 run. The drift is the largest
+|f_held - f_cal| / f_cal per degree over the step to the other end of the
+temperature range, with the code held, over every run of `trimmed` at the
+corners and crossings. A retune is due after a temperature change of the
+smaller step in the table. All figures come from the clean-clone run of
+commit d39fd63.
 
 ## 9. Characteristics
 
@@ -219,50 +213,63 @@ the four filter transconductors and their CMFB blocks ran from the netlist
 extracted from the layout (capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads, and "model" means
 the model of the Claritytune Model. The figures come from the clean-clone
-`bash .ci/run` of commit 0cbd7cf, whose two `signoff run`s ended
-`SIGNOFF PASS`. The status column is signoff's own, which prints a run that
+`bash .ci/run` of commit d39fd63. The core's `signoff run` ended
+`SIGNOFF PASS` and the filter's `SIGNOFF OPEN`, with model_agreement
+pending (section 12). The status column is signoff's own, which prints a run that
 mixes extracted and schematic netlists as met on the schematic.
 
 <!-- rows: written by doc/datasheet_table.py, do not edit by hand -->
 | Row | Condition | Limit | Min | Typical | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| cutoff | -3 dB cutoff after calibration, extracted transconductors | 0.95 to 1.05 | 1.01 | 1.01 | 1.024 | MHz | extracted core | met on the schematic |
-| cutoff_mismatch | -3 dB cutoff after calibration, fixed-seed mismatch of master and slaves | 0.95 to 1.05 | 0.986 |  | 1.036 | MHz | extracted core | met on the schematic |
-| gm_deviation | transconductor Gm deviation over a +/-150 mV differential DC sweep, extracted | at most 10 | 0.301 | 0.301 | 7.315 | % | extracted core | met on the schematic |
-| hd3 | HD3 of a 100 kHz tone at 200 mVpp differential, transistors and logic | at most -40 | -86.69 | -86.69 | -61.14 | dBc | extracted core | met on the schematic |
-| noise | output noise 1 kHz to 1 MHz, .noise with the clock stopped | at most 200 | 180.7 | 181 | 181 | uVrms | extracted core | met on the schematic |
-| noise_stretch | output noise 1 kHz to 1 MHz, stretch goal | at most 150 | 180.7 | 181 | 181 | uVrms | extracted core | missed on the schematic (stretch) |
-| supply_current | mean supply current, the larger of the calibration and filtering windows | at most 650 | 456.5 | 456.5 | 456.5 | uA | extracted core | met on the schematic |
+| cutoff | -3 dB cutoff after calibration, extracted transconductors | 0.95 to 1.05 | 1 | 1.005 | 1.014 | MHz | extracted core | met on the schematic |
+| cutoff_mismatch | -3 dB cutoff after calibration, fixed-seed mismatch of master and slaves | 0.95 to 1.05 | 0.9923 |  | 1.021 | MHz | extracted core | met on the schematic |
+| gm_deviation | transconductor Gm deviation over a +/-150 mV differential DC sweep, extracted | at most 10 | 0.5355 | 0.5355 | 8.513 | % | extracted core | met on the schematic |
+| hd3 | HD3 of a 100 kHz tone at 200 mVpp differential, transistors and logic | at most -40 | -102.9 | -102.9 | -59.35 | dBc | extracted core | met on the schematic |
+| noise | output noise 1 kHz to 1 MHz, .noise with the clock stopped | at most 200 | 142.7 | 142.7 | 144.2 | uVrms | extracted core | met on the schematic |
+| noise_stretch | output noise 1 kHz to 1 MHz, stretch goal | at most 150 | 142.7 | 142.7 | 144.2 | uVrms | extracted core | met on the schematic (stretch) |
+| supply_current | mean supply current, the larger of the calibration and filtering windows | at most 650 | 633.1 | 633.1 | 633.1 | uA | extracted core | met on the schematic |
 | calibration_time | reset release to calibration done | at most 25 | 21.1 | 21.1 | 21.1 | us | extracted core | met on the schematic |
-| function_typical | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.1675 | -0.1675 | -0.1675 | dB | extracted core | met on the schematic |
-| function | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.185 | -0.1675 | -0.1428 | dB | extracted core | met on the schematic |
-| cmfb_phase_margin | common-mode feedback loop phase margin, loaded by the filter | at least 45 | 91.12 | 91.66 | 98.45 | deg | schematic | met on the schematic |
-| shifter_phase_margin | level-shifter replica loop phase margin | at least 45 | 55.57 | 83.72 | 111.8 | deg | schematic | met on the schematic |
-| integrator_phase_margin | calibration integrator loop phase margin, with Ch and Cs attached | at least 45 | 59.16 | 66.21 | 69.58 | deg | schematic | met on the schematic |
-| bias_startup | bias within 2% of its final value after the supply ramp ends | at most 3 | 0 | 0.8955 | 0.8955 | us | schematic | met on the schematic |
-| model_agreement | model HD3 against the transistors' HD3, magnitude of the difference | at most 3 | 0.3788 | 0.3788 | 0.3788 | dB | model and extracted core | met on the schematic |
-| model_hd3_stretch | model HD3, stretch goal | at most -45 | -88.64 | -88.64 | -88.64 | dBc | model | met on the schematic (stretch) |
+| function_typical | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.1523 | -0.1523 | -0.1523 | dB | extracted core | met on the schematic |
+| function | whole circuit from power-up: calibrates, then passes a 100 kHz tone | -1 to 1 | -0.1823 | -0.1523 | -0.1177 | dB | extracted core | met on the schematic |
+| cmfb_phase_margin | common-mode feedback loop phase margin, loaded by the filter | at least 45 | 91.99 | 93.23 | 106.2 | deg | schematic | met on the schematic |
+| shifter_phase_margin | level-shifter replica loop phase margin | at least 45 | 75.74 | 96.93 | 119.8 | deg | schematic | met on the schematic |
+| integrator_phase_margin | calibration integrator loop phase margin, with Ch and Cs attached | at least 45 | 54.75 | 62.84 | 70.44 | deg | schematic | met on the schematic |
+| bias_startup | bias within 2% of its final value after the supply ramp ends | at most 3 | 0 | 0.999 | 1.011 | us | schematic | met on the schematic |
+| model_agreement | model HD3 against the transistors' HD3, magnitude of the difference | at most 3 | 13.69 | 13.69 | 13.69 | dB | model and extracted core | missed on the schematic |
+| model_hd3_stretch | model HD3, stretch goal | at most -45 | -88.34 | -88.34 | -88.34 | dBc | model | met on the schematic (stretch) |
 | logic_bench | self-checking search bench around the model, failed checks | at most 0 | 0 | 0 | 0 |  | RTL | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL | met |
 | flow_setup_slack | worst setup slack of the routed search logic, slow and fast corners | at least 0 | 194.9 | 194.9 | 194.9 | ns | routed block | met |
 | flow_hold_slack | worst hold slack of the routed search logic, slow and fast corners | at least 0 | 0.205 | 0.205 | 0.205 | ns | routed block | met |
 | flow_route_violations | detailed-route and antenna violations of the routed search logic | at most 0 | 0 | 0 | 0 |  | routed block | met |
-| retune_vb_move | largest move of the filter's V_B (G1) from the retune request to the new done, in DAC steps read from the move from B to C | at most 0.1 | 0.04024 | 0.04024 | 0.09657 | steps | extracted core | met on the schematic |
-| retune_code_shift | code B, selected with the clock 5% fast, less code C, selected by the retune with the nominal clock | 1 to 6 | 2 | 3 | 4 | codes | extracted core | met on the schematic |
-| held_drift | cutoff drift per degree at the held code, the worse of the other temperature ends | at most 0.25 | 0.09819 | 0.1707 | 0.1968 | %/C | extracted core | met on the schematic |
-| held_drift_stretch | cutoff drift at the held code, stretch goal | at most 0.1 | 0.09819 | 0.1707 | 0.1968 | %/C | extracted core | missed on the schematic (stretch) |
-| model_hd3_floor | drop of the transistors' HD3 from 100 to 50 mVpp, unclocked trimmed filter | at least 9 | 11.04 | 11.04 | 11.04 | dB | extracted core | met on the schematic |
-| cell_gm_deviation | unit cell Gm deviation over +/-150 mV at code 32, the specification's Gm deviation limit | at most 10 | 0.1475 | 0.1946 | 5.486 | % | schematic | met on the schematic |
-| integrator_offset_shift | decision threshold moved by a 5 mV OTA offset, against 5% without chopping | at most 0.5 | 0.2928 | 0.2928 | 0.2928 | % | schematic | met on the schematic |
-| integrator_packet_error | charge of one Cs packet against fclk Cs times the reference the master sees, balanced and half a step either way | -0.5 to 0.5 | 0.09055 | 0.269 | 0.3131 | % | schematic | met on the schematic |
-| gm_ratio | master Gm at the reference common mode against a filter cell at vcm, code 32 | -1 to 1 | -0.07509 | -0.05135 | -0.04403 | % | schematic | met on the schematic |
-| master_common_mode | master output common mode under its own CMFB, inside the input range that keeps the quad saturated | 1.2 to 1.4 | 1.285 | 1.311 | 1.384 | V | schematic | met on the schematic |
-| dac_vb_error | shifter V_B in the loaded filter against the DAC's I R, code 32 | -2 to 2 | 0.04844 | 0.2711 | 0.961 | % | schematic | met on the schematic |
-| quad_saturation_margin | worst vds - vdsat of the quad over an input common mode of 1.2 to 1.4 V | at least 100 | 141 | 178.9 | 227.3 | mV | schematic | met on the schematic |
+| retune_vb_move | largest move of the filter's V_B (G1) from the retune request to the new done, in DAC steps read from the move from B to C | at most 0.1 | 0.03317 | 0.03317 | 0.08118 | steps | extracted core | met on the schematic |
+| retune_code_shift | code B, selected with the clock 5% fast, less code C, selected by the retune with the nominal clock | 1 to 6 | 2 | 4 | 5 | codes | extracted core | met on the schematic |
+| held_drift | cutoff drift per degree at the held code, the worse of the other temperature ends | at most 0.25 | 0.07755 | 0.1468 | 0.1711 | %/C | extracted core | met on the schematic |
+| held_drift_stretch | cutoff drift at the held code, stretch goal | at most 0.1 | 0.07755 | 0.1468 | 0.1711 | %/C | extracted core | missed on the schematic (stretch) |
+| cutoff_centred | -3 dB cutoff after calibration, centred | 0.98 to 1.02 | 1 | 1.005 | 1.014 | MHz | extracted core | met on the schematic |
+| cutoff_centred_stretch | -3 dB cutoff after calibration, stretch goal | 0.99 to 1.01 | 1 | 1.005 | 1.014 | MHz | extracted core | missed on the schematic (stretch) |
+| code_step | cutoff moved by one code at the selected code | at most 2 | 1.015 | 1.448 | 1.875 | % | extracted core | met on the schematic |
+| crossing_ss_hot_cutoff | -3 dB cutoff after calibration at the crossing | 0.955 to 1.045 | 1.012 |  | 1.012 | MHz | extracted core | met on the schematic |
+| crossing_ss_hot_code_margin | selected code from the nearer end of the range at the crossing | at least 4 | 5 |  | 5 | codes | extracted core | met on the schematic |
+| crossing_ss_hot_code_step | cutoff moved by one code at the crossing's selected code | at most 2 | 0.7751 |  | 0.7751 | % | extracted core | met on the schematic |
+| crossing_ff_cold_cutoff | -3 dB cutoff after calibration at the crossing | 0.955 to 1.045 | 1.01 |  | 1.01 | MHz | extracted core | met on the schematic |
+| crossing_ff_cold_code_margin | selected code from the nearer end of the range at the crossing | at least 4 | 5 |  | 5 | codes | extracted core | met on the schematic |
+| crossing_ff_cold_code_step | cutoff moved by one code at the crossing's selected code | at most 2 | 1.54 |  | 1.54 | % | extracted core | met on the schematic |
+| crossing_tt_supply_cutoff | -3 dB cutoff after calibration at the crossing | 0.955 to 1.045 | 1.002 |  | 1.016 | MHz | extracted core | met on the schematic |
+| crossing_tt_supply_code_margin | selected code from the nearer end of the range at the crossing | at least 4 | 31 |  | 31 | codes | extracted core | met on the schematic |
+| crossing_tt_supply_code_step | cutoff moved by one code at the crossing's selected code | at most 2 | 1.411 |  | 1.47 | % | extracted core | met on the schematic |
+| model_hd3_floor | drop of the transistors' HD3 from 100 to 50 mVpp, unclocked trimmed filter | at least 9 | 10.25 | 10.25 | 10.25 | dB | extracted core | met on the schematic |
+| cell_gm_deviation | unit cell Gm deviation over +/-150 mV at code 32, the specification's Gm deviation limit | at most 10 | 0.7095 | 0.7095 | 6.144 | % | schematic | met on the schematic |
+| integrator_offset_shift | decision threshold moved by a 5 mV OTA offset, against 5% without chopping | at most 0.5 | 0.2673 | 0.2673 | 0.2673 | % | schematic | met on the schematic |
+| integrator_packet_error | charge of one Cs packet against fclk Cs times the reference the master sees, balanced and half a step either way | -0.5 to 0.5 | -0.1242 | 0.05121 | 0.1503 | % | schematic | met on the schematic |
+| gm_ratio | master Gm at the reference common mode against a filter cell at vcm, code 32 | -1 to 1 | -0.1091 | -0.07526 | -0.06492 | % | schematic | met on the schematic |
+| master_common_mode | master output common mode under its own CMFB, inside the input range that keeps the quad saturated | 1.2 to 1.4 | 1.246 | 1.269 | 1.343 | V | schematic | met on the schematic |
+| dac_vb_error | shifter V_B in the loaded filter against the DAC's I R, code 32 | -2 to 2 | 0.02678 | 0.2222 | 0.8393 | % | schematic | met on the schematic |
+| quad_saturation_margin | worst vds - vdsat of the quad over an input common mode of 1.2 to 1.4 V | at least 100 | 141.2 | 179 | 227.3 | mV | schematic | met on the schematic |
 | vcm_level | node common mode inside the IP, from its own pin through 1 kOhm | 1.28 to 1.32 | 1.3 | 1.3 | 1.3 | V | schematic | met on the schematic |
-| hold_step | step of the held filter shifter gate as the hold opens, in DAC steps, codes 8 to 56 | at most 0.1 | 0.01227 | 0.01686 | 0.02133 | steps | schematic | met on the schematic |
-| hold_droop | drift of the held filter shifter gate over 1 ms with the DAC at code 0 or 63, in DAC steps | at most 0.5 | 0.0008201 | 0.0008201 | 0.008623 | steps | schematic | met on the schematic |
-| core_gm_deviation | Gm deviation over a +/-150 mV differential DC sweep, extracted core, worst of its transconductors at the codes that the bench sets across the range that the search selects | at most 10 | 0.0914 | 3.406 | 7.315 | % | extracted | met |
+| hold_step | step of the held filter shifter gate as the hold opens, in DAC steps, codes 8 to 56 | at most 0.1 | 0.01004 | 0.01466 | 0.01946 | steps | schematic | met on the schematic |
+| hold_droop | drift of the held filter shifter gate over 1 ms with the DAC at code 0 or 63, in DAC steps | at most 0.5 | 0.0004909 | 0.0004909 | 0.007409 | steps | schematic | met on the schematic |
+| core_gm_deviation | Gm deviation over a +/-150 mV differential DC sweep, extracted core, worst of its transconductors at the codes that the bench sets across the range that the search selects | at most 10 | 0.239 | 3.645 | 7.712 | % | extracted | met |
 <!-- end of rows -->
 
 The output noise is an estimate from `.noise` on the filter path with the
@@ -275,9 +282,8 @@ nothing.
 The curves below are written by doc/plots.py (`make datasheet-plots`) from
 the clean-clone run of commit d0c8ff1 and from the model's records of its
 model bench (`make model-records`). They were not written again after the
-retune work, whose runs moved the trimmed cutoffs by under 0.2% at the
-three corners. The core's Gm curves of that run are at codes 26, 33 and
-39, where the core bench now sweeps codes 24, 33 and 44.
+retune work, the scale for the noise stretch or the new DAC, so they show
+the filter before them (noise about 180 uVrms, codes 26 to 39).
 
 ![Trimmed response at the three corners](response.png)
 
@@ -292,33 +298,43 @@ three corners. The core's Gm curves of that run are at codes 26, 33 and
 ## 11. Layout
 
 The drawn core holds the four filter transconductors and their two CMFB
-blocks in 585 x 99 um. It passes Magic DRC, KLayout DRC and netgen LVS. The
-capacitors, the DAC, the bias and the calibration blocks are not drawn yet.
-The search, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow,
-takes 3442 um2 of core area with 191 cells (tap cells included, fillers not), in the same run.
+blocks in 719 x 106 um (76,046 um2 of cell area). It passes Magic DRC,
+KLayout DRC and netgen LVS in the core's `signoff run`. The capacitors, the
+DAC, the bias and the calibration blocks are not drawn yet. The search,
+placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, takes
+4474 um2 of core area with 232 cells (tap cells included, fillers not).
 
 ![Drawn gm_core](gm_core_layout.png)
 
 ## 12. Not run and open
 
-Every row of section 9 is met at the sign-off corners and over the ten
-mismatch samples, except the stretch rows on noise and on the held-code
-drift, which gate nothing. The following were not run or are estimates.
+Every row of section 9 is met at the sign-off corners, the crossings that
+have rows and over the ten mismatch samples at tt, except the following.
 
-- The crossings of the specification's ranges (the Claritytune Crossings
-  Record) were last run in full before the retune, the hold switch, the
-  DAC's own compensation and the second bias core were added. The in-service
-  budget of section 8 takes its calibration term from that record.
-- With the code held, the cutoff at ff_hot moves by about 7% from 1.9 V to
-  1.7 V, because a mirror device of the DAC's bias core sits 68 mV above its
+- The model's HD3 against the transistors (row model_agreement) is missed
+  and listed as pending. After the scale for the noise stretch, the
+  transistor filter's HD3 at 200 mVpp fell to about -102 dBc, in a null
+  that the model, built on the cell's static Gm curve, does not show. At
+  100 and 50 mVpp the two are 4 to 5 dB apart.
+- The stretch rows on the held-code drift and on the centred cutoff within
+  1% are missed at some corners and gate nothing.
+
+The following were not run or are estimates.
+
+- The block benches were not run at the crossings again after the scale
+  and the new DAC. The crossings other than the four with rows, and the
+  mismatch samples at ss_cold and ff_hot, are in the Claritytune Crossings
+  Record, the Claritytune Mismatch Record and the Claritytune Function
+  Record, each with the commit that it ran on.
+- With the code held, the cutoff at ff_hot moves by about 6% from 1.9 V to
+  1.7 V, because a mirror device of the DAC's bias core sits close to its
   saturation voltage there (the Claritytune Design Notes, note 2.40). No
   row bounds the held-code supply shift.
-- Mismatch is run at tt only, on ten fixed-seed samples of the trimmed
-  filter. The model's spread over 1,000 draws (the Claritytune Model,
-  section 4) uses matching coefficients of the PDK, not simulation.
 - The retune runs on transistors in `whole` at the three sign-off corners
-  only. A retune with the reference source at 30 Ohm and 10 pF was not run;
-  that source form rests on `integrator_cal` at tt (packet error 0.41%).
+  only. The run of the Claritytune Function Record at four crossings
+  (commit 91d2861) was stopped by signoff's 60-minute limit before it
+  printed any figure, because it ran at the lowest priority beside a CI
+  run. A retune with the reference source at 30 Ohm and 10 pF was not run.
 - The output noise is a `.noise` estimate with the clock stopped, and the
   comparator's random offset and noise in the model are estimates from the
   PDK's matching coefficient and kT/C.
