@@ -65,6 +65,16 @@ vtwop outp2 0 1.3
 vtwon outn2 0 1.3
 """
 
+# differential drive through the source resistance, outputs held at vcm
+CELL_DRIVE = """vid id 0 0
+bip ip 0 v=1.3+v(id)/2
+bin in 0 v=1.3-v(id)/2
+rip ip inp 1k
+rin in inn 1k
+vop outp 0 1.3
+von outn 0 1.3
+"""
+
 
 # ----------------------------------------------------------------------------
 # Cell: V_B at every code, Iout(Vin) at some
@@ -110,14 +120,7 @@ destroy"""
 .param half=0
 {BIAS}
 {CELL}
-vid id 0 0
-bip ip 0 v=1.3+v(id)/2
-bin in 0 v=1.3-v(id)/2
-rip ip inp 1k
-rin in inn 1k
-vop outp 0 1.3
-von outn 0 1.3
-
+{CELL_DRIVE}
 {CONTROL}
 save i(vop) i(von) v(inp) v(xcell.sp) v(vdd)
 set appendwrite

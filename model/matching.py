@@ -156,14 +156,7 @@ def tail_deck(tail, replicas):
 .param half=0
 {blocks.BIAS}
 {blocks.CELL}
-vid id 0 0
-bip ip 0 v=1.3+v(id)/2
-bin in 0 v=1.3-v(id)/2
-rip ip inp 1k
-rin in inn 1k
-vop outp 0 1.3
-von outn 0 1.3
-iinject xcell.vs 0 dc 0
+{blocks.CELL_DRIVE}iinject xcell.vs 0 dc 0
 {instances}
 
 {blocks.CONTROL}
