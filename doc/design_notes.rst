@@ -915,9 +915,11 @@ with it the -3 dB point move in the same direction as f0. Cs therefore
 keeps the MIM fraction that the cutoff shows, not the nodes' capacitance
 fractions: 21 MIM units and one 9.27/16 MOS device of about 1.03 pF per
 side (89% MIM), where it was 19 units and 1.94 pF (80%). The total Cs fell
-from 9.54 to 9.43 pF at tt, which also takes out the common part of about
-1.2% that the old share had left in the trimmed cutoff at all three
-corners.
+from 9.54 to 9.43 pF at tt. That total was not derived from the circuit: it
+was set from the common offset of about +1.2% that the trimmed cutoffs of
+the three corners showed after the MIM corner's part was taken out, so this
+1.2% is centred by the capacitor, and its cause (the Cs that the filter's
+measured capacitance asks for) is not yet known.
 
 
 2.46 The retune's V_B move read the tone
